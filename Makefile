@@ -1,0 +1,30 @@
+SIGNOFF_CONFIG := signoff/rombo_front.toml
+CORNER ?= tt
+RUNS := build/signoff/rombo_front.sim.frontend_tran/spec/frontend_tran
+
+.PHONY: all build frontend test bench signoff clean
+
+all: build
+
+build: build/rf_seq/rf_seq.spice
+
+build/rf_seq/rf_seq.spice: rtl/rf_seq.sv scripts/build_seq.py scripts/synth_seq.tcl scripts/netlist_spice.py
+	python3 scripts/build_seq.py
+
+# whole front end at one corner, with its plot
+frontend: build
+	signoff sim $(SIGNOFF_CONFIG) frontend_tran --corner $(CORNER) --samples 0
+	python3 -m rombo.plot_frontend $(RUNS)/$(CORNER)/frontend_tran.txt doc/aout_frame.png
+
+test: build
+	python3 -m pytest -q tests
+
+# one bench at one corner, e.g. make bench BENCH=amp_ac
+bench: build
+	signoff sim $(SIGNOFF_CONFIG) $(BENCH) --corner $(CORNER) --samples 0
+
+signoff: build
+	signoff run $(SIGNOFF_CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,57 @@
+amp_noise: input-referred noise of the channel, 1 Hz to 10 kHz
+
+* supplies, common mode, ptat currents
+vdd vdda 0 {vdd}
+vddd vddd 0 {vddd}
+vcm vcm 0 2.4
+bir vdda ir i=0.5u*(temper+273.15)/310.15
+bi1 i1 0 i=30p*(temper+273.15)/310.15
+
+* electrode, noiseless so that the figure is the front end's own
+.subckt electrode tissue site
+rseries tissue mid 10k noisy=0
+cdl mid site 1.5n
+rleak mid site 1g noisy=0
+.ends
+vsig tissue vcm dc 0 ac 1
+xelectrode tissue in electrode
+
+* bias loop and one channel
+xbias vdda 0 ir i1 vcm vg s2 vbn vbp vbnc vbpc rf_bias
+xamp vdda 0 in vcm vg s2 vbn vbp vbnc vbpc out rf_amp
+
+* three more M1 gates on VG, so the loop carries four channels
+xm1b vcm vg vcm s2 sg13_hv_pmos w=1u l=40u
+xm1c vcm vg vcm s2 sg13_hv_pmos w=1u l=40u
+xm1d vcm vg vcm s2 sg13_hv_pmos w=1u l=40u
+
+* next stage, deselected, column held by another channel
+xfollow vdda vddd 0 out 0 vbn vbp col rf_follow
+vcol col 0 1.9
+
+.nodeset v(xamp.inn)=2.4 v(out)=2.4
+
+.control
+optran 1 1 1 0 0 0
+
+* This is an estimate from .noise, which ngspice computes on the small-signal circuit only.
+op
+noise v(out) vsig dec 20 1 10k 1
+setplot noise2
+let vn_uv = 1e6*inoise_total
+echo "vn_uv = $&vn_uv"
+
+* shares of the input pair and the loads
+* The device totals carry a trailing blank in their names, so they are quoted.
+let pair_sq = "inoise_total_n.xamp.xmi1.nsg13_hv_nmos "^2 + "inoise_total_n.xamp.xmi2.nsg13_hv_nmos "^2
+let load_sq = "inoise_total_n.xamp.xmp1a.nsg13_hv_pmos "^2 + "inoise_total_n.xamp.xmp1b.nsg13_hv_pmos "^2 + "inoise_total_n.xamp.xmp1c.nsg13_hv_pmos "^2 + "inoise_total_n.xamp.xmp1d.nsg13_hv_pmos "^2 + "inoise_total_n.xamp.xmp2a.nsg13_hv_pmos "^2 + "inoise_total_n.xamp.xmp2b.nsg13_hv_pmos "^2 + "inoise_total_n.xamp.xmp2c.nsg13_hv_pmos "^2 + "inoise_total_n.xamp.xmp2d.nsg13_hv_pmos "^2 + "inoise_total_n.xamp.xmn1.nsg13_hv_nmos "^2 + "inoise_total_n.xamp.xmn2.nsg13_hv_nmos "^2
+let m1_sq = "inoise_total_n.xamp.xm1.nsg13_hv_pmos "^2
+let vn_pair_uv = 1e6*sqrt(pair_sq)
+let vn_load_uv = 1e6*sqrt(load_sq)
+let vn_m1_uv = 1e6*sqrt(m1_sq)
+echo "vn_pair_uv = $&vn_pair_uv"
+echo "vn_load_uv = $&vn_load_uv"
+echo "vn_m1_uv = $&vn_m1_uv"
+.endc
+
+.end

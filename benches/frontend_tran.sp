@@ -1,0 +1,77 @@
+frontend_tran: four channels, bias, followers, column, buffer and sequencer in one transient
+.include cells/rf_top.spice
+
+.param period = {1/565e3}
+.param tstep = 5u
+.param treset = 195u
+.param tfirst = 196u
+.param tslow = {tfirst + 12*period}
+.param dwell = 20u
+.param tstop = {tslow + 4*dwell + 1u}
+
+* supplies and references
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+vcm vcm 0 2.4
+bir vdda ir i = 0.5u*(temper + 273.15)/310.15
+bi1 i1 0 i = 30p*(temper + 273.15)/310.15
+
+* electrodes: distinct levels, neighbours more than 1 V apart at AOUT
+.subckt electrode site tissue
+rseries site inner 10k
+cdl inner tissue 1.5n
+rleak inner tissue 1g
+.ends electrode
+
+vstep1 tissue1 vcm 0
+vstep2 tissue2 vcm pwl(0 0 {tstep} 0 {tstep+1u} 6.0m)
+vstep3 tissue3 vcm pwl(0 0 {tstep} 0 {tstep+1u} 0.2m)
+vstep4 tissue4 vcm pwl(0 0 {tstep} 0 {tstep+1u} 6.2m)
+xel1 in1 tissue1 electrode
+xel2 in2 tissue2 electrode
+xel3 in3 tissue3 electrode
+xel4 in4 tissue4 electrode
+
+* clock and reset through 1 kohm
+* twelve slots at 565 kHz, then four long dwells, one on each channel
+vfast fast 0 pulse(0 {vddd} {tfirst} 2n 2n {period/2-2n} {period})
+vslow slow 0 pulse(0 {vddd} {tslow+dwell} 2n 2n {dwell/2-2n} {dwell})
+bclk clkdrive 0 v = time < {tslow + 0.75*period} ? v(fast) : v(slow)
+rclk clkdrive clk 1k
+vrst rstdrive 0 pwl(0 0 {treset} 0 {treset+2n} {vddd})
+rrst rstdrive rst_n 1k
+
+xtop vdda vddd 0 ir i1 vcm clk rst_n in1 in2 in3 in4 aout sync rf_top
+
+* sample switch and capacitor
+rsample aout samp 100
+csample samp 0 10p
+
+.tran 5n {tstop} 0 20n
+.nodeset v(xtop.out1)=2.4 v(xtop.out2)=2.4 v(xtop.out3)=2.4 v(xtop.out4)=2.4
+.nodeset v(xtop.xamp1.inn)=2.4 v(xtop.xamp2.inn)=2.4 v(xtop.xamp3.inn)=2.4 v(xtop.xamp4.inn)=2.4
+
+.control
+* A failed operating point must stop the run rather than fall back to a transient one.
+optran 1 1 1 0 0 0
+
+save v(clk) v(samp) v(sync) v(vdda) v(vddd) v(vcm) i(vdda) i(vddd)
+save v(xtop.out1) v(xtop.out2) v(xtop.out3) v(xtop.out4)
+run
+let clk = v(clk)
+let samp = v(samp)
+let sync = v(sync)
+let vdda = v(vdda)
+let idda = -i(vdda)
+let vddd = v(vddd)
+let iddd = -i(vddd)
+let vcm = v(vcm)
+let out1 = v(xtop.out1)
+let out2 = v(xtop.out2)
+let out3 = v(xtop.out3)
+let out4 = v(xtop.out4)
+set wr_singlescale
+set wr_vecnames
+wrdata frontend_tran.txt clk samp sync vdda idda vddd iddd vcm out1 out2 out3 out4
+.endc
+.end
