@@ -4,11 +4,11 @@ follow_dc: rf_follow shift, leakage, switch resistance and break-before-make
 VDDA vdda 0 {vdd}
 VDDD vddd 0 {vddd}
 
-* bias lines from bench PTAT currents into the contract's unit devices, until rf_bias is listed here
+* bias lines from bench PTAT currents into the unit devices of the bias contract
 BIBN vdda vbn I = 0.5u*(temper+273.15)/310.15
-XMBN vbn vbn 0 0 sg13_hv_nmos w=2u l=2u
+XMBN vbn vbn 0 0 sg13_hv_nmos w=2u l=2u $ VBN unit device
 BIBP vbp 0 I = 0.5u*(temper+273.15)/310.15
-XMBP vbp vbp vdda vdda sg13_hv_pmos w=4u l=2u
+XMBP vbp vbp vdda vdda sg13_hv_pmos w=4u l=2u $ VBP unit device
 
 * inputs, channel 1 swept
 VIN1 in1 0 1.7

@@ -34,9 +34,10 @@ xel4 in4 tissue4 electrode
 
 * clock and reset through 1 kohm
 * twelve slots at 565 kHz, then four long dwells, one on each channel
-vfast fast 0 pulse(0 {vddd} {tfirst} 2n 2n {period/2-2n} {period})
-vslow slow 0 pulse(0 {vddd} {tslow+dwell} 2n 2n {dwell/2-2n} {dwell})
-bclk clkdrive 0 v = time < {tslow + 0.75*period} ? v(fast) : v(slow)
+* A behavioural switch between two clocks stalled the timestep at falling edges, so the two
+* pulse trains are counted (13 and 4 pulses) and stacked in series.
+vfast clkdrive clkslow pulse(0 {vddd} {tfirst} 2n 2n {period/2-2n} {period} 13)
+vslow clkslow 0 pulse(0 {vddd} {tslow+dwell} 2n 2n {dwell/2-2n} {dwell} 4)
 rclk clkdrive clk 1k
 vrst rstdrive 0 pwl(0 0 {treset} 0 {treset+2n} {vddd})
 rrst rstdrive rst_n 1k

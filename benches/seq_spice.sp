@@ -13,11 +13,11 @@ RRST rsts rst_n 1k
 
 X1 vddd 0 clk rst_n sel1 sel2 sel3 sel4 sync rf_seq
 
-* bias lines from bench PTAT currents into the contract's unit devices
+* bias lines from bench PTAT currents into the unit devices of the bias contract
 BIBN vdda vbn I = 0.5u*(temper+273.15)/310.15
-XMBN vbn vbn 0 0 sg13_hv_nmos w=2u l=2u
+XMBN vbn vbn 0 0 sg13_hv_nmos w=2u l=2u $ VBN unit device
 BIBP vbp 0 I = 0.5u*(temper+273.15)/310.15
-XMBP vbp vbp vdda vdda sg13_hv_pmos w=4u l=2u
+XMBP vbp vbp vdda vdda sg13_hv_pmos w=4u l=2u $ VBP unit device
 
 * each select drives a follower's level shifter
 X11 vdda vddd 0 in sel1 vbn vbp col rf_follow
@@ -30,18 +30,19 @@ cwire_sync sync 0 50f
 
 .control
 save clk rst_n sel1 sel2 sel3 sel4 sync vddd
-tran 1n 23u 0 2n
+* Hold the step at 1 ns. With 2 ns ngspice stopped at a clock edge with a timestep too small.
+tran 1n 23u 0 1n
 let vhalf = v(vddd)[0]/2
 
-* clock to select delay, first frame after reset
-meas tran delay1 trig v(clk) val=$&vhalf rise=4 targ v(sel1) val=$&vhalf rise=1
+* clock to select delay, first frame after reset, where SEL1 is already high from reset
 meas tran delay2 trig v(clk) val=$&vhalf rise=5 targ v(sel2) val=$&vhalf rise=1
 meas tran delay3 trig v(clk) val=$&vhalf rise=6 targ v(sel3) val=$&vhalf rise=1
 meas tran delay4 trig v(clk) val=$&vhalf rise=7 targ v(sel4) val=$&vhalf rise=1
+meas tran delay1 trig v(clk) val=$&vhalf rise=8 targ v(sel1) val=$&vhalf rise=1
 compose delays values delay1 delay2 delay3 delay4
 let sel_delay_ns = vecmax(delays)*1e9
 
-* state just before each clock edge, from the last edge in reset through nine slots
+* state just before each clock edge, from the last edge in reset (channel 1 held) through nine slots
 linearize sel1 sel2 sel3 sel4 sync
 let period = 1/565e3
 let step = time[1] - time[0]
@@ -51,7 +52,7 @@ let slot = 0
 repeat 10
   let index = floor((1u + (slot + 3)*period - 0.05*period)/step + 0.5)
   let phase = slot - 1 - 4*floor((slot - 1)/4)
-  let expect1 = (slot gt 0) and (phase eq 0)
+  let expect1 = (slot eq 0) or (phase eq 0)
   let expect2 = (slot gt 0) and (phase eq 1)
   let expect3 = (slot gt 0) and (phase eq 2)
   let expect4 = (slot gt 0) and (phase eq 3)

@@ -1,19 +1,19 @@
 .subckt rf_follow VDDA VDDD VSS IN SEL VBN VBP COL
 
 * nmos follower, body on source in its isolbox
-XMN1 VDDA IN NF NF sg13_hv_nmos w=10u l=1u ng=2 $ moderate inversion at 2 uA keeps VGS near 0.8 V
+XMN1 VDDA IN NF NF sg13_hv_nmos w=10u l=1u ng=2 $ wide so VGS stays near 0.62 V and the sink keeps 0.3 V at IN 1.05 V
 XMN2 NF VBN VSS VSS sg13_hv_nmos w=8u l=2u ng=4 $ four VBN units, 2 uA
 
 * local pmos bias
 * The 10 uA source mirrors a local diode fed from VBN instead of VBP. Switching it on and off
 * moves about 0.7 pF of gate charge, which would kick the shared VBP line of every channel and
-* take microseconds to recover through the 0.5 uA diode in rf_bias.
+* take microseconds to recover through the 0.5 uA diode in rf_bias. VBP is therefore left unused.
 XMN4 LBP VBN VSS VSS sg13_hv_nmos w=4u l=2u ng=2 $ two VBN units, 1 uA
 XMP4 LBP LBP VDDA VDDA sg13_hv_pmos w=8u l=2u ng=2 $ local diode, two VBP units
 
 * switched pmos follower, well on source
-XMP3 PB LBP VDDA VDDA sg13_hv_pmos w=72u l=2u ng=18 $ nine local diodes, 10 uA with the diode's lower VDS
-XSW1 PB ENB PS VDDA sg13_hv_pmos w=4u l=0.4u $ drops under 20 mV at 10 uA
+XMP3 PB LBP VDDA VDDA sg13_hv_pmos w=72u l=2u ng=18 $ nine diode widths, 10 uA because XMN4 runs at a higher VDS than the VBN diode
+XSW1 PB ENB PS VDDA sg13_hv_pmos w=4u l=0.4u $ body on VDDA, so it drops up to 0.2 V at the low end, where XMP3 has volts to spare
 XMP1 VSS NF PS PS sg13_hv_pmos w=16u l=1u ng=4 $ wider than the nmos follower so COL sits 0.2 V above IN
 
 * column switch
@@ -21,7 +21,7 @@ XSW2N PS EN COL VSS sg13_hv_nmos w=4u l=0.45u $ carries the low end of the colum
 XSW2P PS ENB COL VDDA sg13_hv_pmos w=8u l=0.4u $ carries the high end of the column
 
 * level shifter, low side
-XINV SELB SEL VDDD VSS sg13g2_inv_1
+XINV SELB SEL VDDD VSS sg13g2_inv_1 $ smallest kit inverter, drives one pull-down
 
 * level shifter latch
 XMN5 LA SEL VSS VSS sg13_hv_nmos w=2u l=0.45u $ pulls down against the weak latch at 1.08 V

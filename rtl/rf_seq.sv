@@ -26,10 +26,12 @@ module rf_seq #(
 
     // outputs come straight from flops, decoded from the next count, so they cannot glitch
     always_ff @(posedge clk or negedge rst_n) begin
+        // Channel 1 stays on the column through reset, because a column that no follower drives
+        // leaves the buffer with no operating point. The first edge keeps it and starts the count.
         if (!rst_n) begin
             running <= 1'b0;
             count <= '0;
-            sel <= '0;
+            sel <= CHANNELS'(1);
             sync <= 1'b0;
         end else begin
             running <= 1'b1;

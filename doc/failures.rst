@@ -1,0 +1,63 @@
+Design failures
+===============
+
+Each failure met while building the schematic, with its cause and its fix. Figures are from
+schematic runs of the benches named, at the typical corner unless a corner is given.
+
+Channel and bias loop
+---------------------
+
+Operating point off by 12 mV across M1
+   amp_ac printed delta_mv of 12. The cap_cmim model puts 55 mohm in series with its PLUS
+   terminal, and on the tera-ohm inverting input that resistor leaves femtoamperes of round-off
+   in the node equation, which M1 then carries. Every capacitor on the inverting input now has
+   its MINUS plate there, and delta_mv fell to 0.15.
+
+Noise of 8.6 uV
+   amp_noise showed each 2 um folding source adding 5.3 uV of flicker. Each folding source is
+   now four VBP-unit lengths in series (8 um of channel), which gives 4.3 uV. The folding
+   sources therefore differ from the single-device form of the bias line and carry 2.98 uA
+   instead of 3 uA.
+
+Bias loop unstable
+   bias_stb gave a phase margin of -13 degrees. The first and second stages of amplifier A
+   had similar transconductance, so the Miller right-half-plane zero sat near the crossover.
+   The input pair was made long (4/20 um), and Cc of 2 pF was given a nulling resistor near
+   1/gm of the output device (80 kohm). A first nulling resistor of 200 kohm flattened the loop
+   gain near 2 and gave only 34 degrees. The margin is now 74 degrees.
+
+OTA bottom mirror in triode
+   The mirror devices had 0.28 V across them against a VDSAT of 0.41 V. VBNC was raised to
+   1.28 V by a longer diode.
+
+R longer than computed
+   The first rhigh length gave 104 kohm because of the head resistance. It was shortened to
+   30.5 um for 97 kohm.
+
+Buffer
+------
+
+Buffer bandwidth twice the plan
+   The 20/1 um NMOS pair runs near weak inversion, so its gm of 0.15 mS put the unity-gain
+   frequency near 6 MHz. 3.7 kohm of rhigh degeneration on each side brings it to 3.2 MHz,
+   at a cost of 37 mV of tail headroom.
+
+Shared bias line kicked by the buffer
+   With the tail and output sink gated from VBN, a falling 1.3 V step pulled VBN down 30 mV
+   and it took about 1 us to recover, so buf_step settled in 1.34 us. A 0.5 uA diode line
+   cannot hold the gates of devices whose drains swing by a volt. The buffer now mirrors a
+   local 4 uA diode fed from VBP, VBN stays within 1 uV, and settling is 0.55 us. A 2 uA
+   local diode gave 0.79 us at ss_cold.
+
+Buffer phase margin at ff_hot
+   A 2.9 kohm nulling resistor gave 63 degrees at ff_hot, where rhigh is at its low end. It is
+   5.1 kohm now (70.7 degrees at ff_hot).
+
+Whole front end
+---------------
+
+Floating column during reset
+   frontend_tran found no operating point at any gmin. With RST_N low no follower drove the
+   column, so the buffer's input was held only by switch leakage. The sequencer now keeps
+   channel 1 selected through reset, and its first clock edge keeps channel 1 and starts the
+   count, so the first edge after reset still selects channel 1.
