@@ -53,6 +53,30 @@ Buffer phase margin at ff_hot
    A 2.9 kohm nulling resistor gave 63 degrees at ff_hot, where rhigh is at its low end. It is
    5.1 kohm now (70.7 degrees at ff_hot).
 
+Follower and switches
+---------------------
+
+Column 0.88 V above OUT
+   The first pMOS follower (2/2 um) needed a VSG of 1.49 V. A 16/1 um device brings the
+   shift to 0.20 V, and it tracks the nMOS follower within 4 mV over the three corners
+   (follow_dc).
+
+Shared bias line kicked by the column source
+   follow_dc settled the column in 1.18 us. Switching a 10 uA source mirrored from VBP moved
+   the shared VBP line by about 5 mV, which recovers through the 0.5 uA diode in rf_bias with
+   a time constant near 400 ns. The source now mirrors a local diode fed from VBN, and the
+   column settles in 0.27 us. VBP is left unconnected in rf_follow.
+
+Two channels on the column together
+   The break-before-make gap was only 1.7 to 3.4 ns. Both SW2 gates now follow the one latch
+   node that falls fast and rises slowly, with a weaker ENB pull-down and 0.3/6 um latch
+   PMOS. The gap is 11.4 to 12 ns over the three corners.
+
+Sequencer bench stalls at a clock edge
+   seq_spice stopped with a timestep too small while the followers' bias lines were off,
+   because their floating nodes at a gmin of 1e-16 had no defined voltage. The followers are
+   now biased, and the bench holds its step at 1 ns.
+
 Whole front end
 ---------------
 
@@ -61,3 +85,9 @@ Floating column during reset
    column, so the buffer's input was held only by switch leakage. The sequencer now keeps
    channel 1 selected through reset, and its first clock edge keeps channel 1 and starts the
    count, so the first edge after reset still selects channel 1.
+
+Timestep too small at falling clock edges
+   frontend_tran stopped at the first falling clock edge after a channel switch, with the
+   trouble reported on IR and then on CLK. The clock was a behavioural source that chose
+   between a fast and a slow pulse train by time. Two counted pulse trains in series drive it
+   now, and the run completes with Gear integration.
