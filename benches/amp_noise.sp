@@ -36,6 +36,8 @@ optran 1 1 1 0 0 0
 
 * This is an estimate from .noise, which ngspice computes on the small-signal circuit only.
 op
+let delta_mv = 1000*abs(v(out)-v(xamp.inn))
+echo "delta_mv = $&delta_mv"
 noise v(out) vsig dec 20 1 10k 1
 setplot noise2
 let vn_uv = 1e6*inoise_total

@@ -37,6 +37,10 @@ iprobe 0 out dc 0 ac 0
 .control
 optran 1 1 1 0 0 0
 
+op
+let delta_mv = 1000*abs(v(out)-v(xamp.inn))
+echo "delta_mv = $&delta_mv"
+
 * voltage injection
 alter @v.xamp.vstb[acmag]=1
 ac dec 50 1 100meg
