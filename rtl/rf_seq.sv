@@ -24,7 +24,8 @@ module rf_seq #(
     assign wrap = running && count == LAST;
     assign count_next = !running || wrap ? '0 : count + 1'b1;
 
-    // outputs come straight from flops, decoded from the next count, so they cannot glitch
+    // outputs are registered, decoded from the next count, so they cannot glitch
+    // (the kit has no set flop, so SEL1 comes from a reset flop through one inverter)
     always_ff @(posedge clk or negedge rst_n) begin
         // Channel 1 stays on the column through reset, because a column that no follower drives
         // leaves the buffer with no operating point. The first edge keeps it and starts the count.
