@@ -2,14 +2,23 @@ SIGNOFF_CONFIG := signoff/rombo_front.toml
 CORNER ?= tt
 RUNS := build/signoff/rombo_front.sim.frontend_tran/spec/frontend_tran
 
-.PHONY: all build frontend test bench signoff clean
+.PHONY: all build layout frontend test bench signoff clean
 
 all: build
 
-build: build/rf_seq/rf_seq.spice
+build: build/rf_seq/rf_seq.spice layout
 
 build/rf_seq/rf_seq.spice: rtl/rf_seq.sv scripts/build_seq.py scripts/synth_seq.tcl scripts/netlist_spice.py
 	python3 scripts/build_seq.py
+
+# drawn core, from Magic Tcl scripts
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout: build/layout/rf_amp.gds build/layout/rf_bias.gds
+
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
+	test -s $@
 
 # whole front end at one corner, with its plot
 frontend: build

@@ -2,10 +2,12 @@ amp_noise: input-referred noise of the channel, 1 Hz to 10 kHz
 
 * supplies, common mode, ptat currents
 vdd vdda 0 {vdd}
+vsettle settledrive 0 0
+rsettle settledrive settle 1k
 vddd vddd 0 {vddd}
 vcm vcm 0 2.4
 bir vdda ir i=0.5u*(temper+273.15)/310.15
-bi1 i1 0 i=30p*(temper+273.15)/310.15
+bi1 vg 0 i=30p*(temper+273.15)/310.15
 
 * electrode, noiseless so that the figure is the front end's own
 .subckt electrode tissue site
@@ -17,19 +19,21 @@ vsig tissue vcm dc 0 ac 1
 xelectrode tissue in electrode
 
 * bias loop and one channel
-xbias vdda 0 ir i1 vcm vg s2 vbn vbp vbnc vbpc rf_bias
-xamp vdda 0 in vcm vg s2 vbn vbp vbnc vbpc out rf_amp
+xbias vdda vddd 0 ir vcm settle vg s2 s2 vbn vbp vbnc vbpc rf_bias
+xamp vdda 0 in vcm vg vbn vbp vbnc vbpc out out rf_amp
 
-* three more M1 gates on VG, so the loop carries four channels
-xm1b vcm vg vcm s2 sg13_hv_pmos w=1u l=40u
-xm1c vcm vg vcm s2 sg13_hv_pmos w=1u l=40u
-xm1d vcm vg vcm s2 sg13_hv_pmos w=1u l=40u
+* three more channels' M1 gate area on VG, so the loop carries four channels
+xm1b vcm vg vcm vcm sg13_hv_pmos w=1u l=40u
+xm1c vcm vg vcm vcm sg13_hv_pmos w=1u l=40u
+xm1d vcm vg vcm vcm sg13_hv_pmos w=1u l=40u
 
 * next stage, deselected, column held by another channel
 xfollow vdda vddd 0 out 0 vbn vbp col rf_follow
 vcol col 0 1.9
 
 .nodeset v(xamp.inn)=2.4 v(out)=2.4
+* inner nodes of M1, which the operating point otherwise loses at 0 C
+.nodeset v(xamp.m1_1)=2.4 v(xamp.m1_2)=2.4 v(xamp.m1_3)=2.4 v(xamp.m1_4)=2.4 v(xamp.m1_5)=2.4 v(xamp.m1_6)=2.4 v(xamp.m1_7)=2.4 v(xamp.m1_8)=2.4 v(xamp.m1_9)=2.4 v(xamp.m1_10)=2.4 v(xamp.m1_11)=2.4 v(xamp.m1_12)=2.4 v(xamp.m1_13)=2.4 v(xamp.m1_14)=2.4 v(xamp.m1_15)=2.4 v(xamp.m1_16)=2.4 v(xamp.m1_17)=2.4 v(xamp.m1_18)=2.4 v(xamp.m1_19)=2.4
 
 .control
 optran 1 1 1 0 0 0
@@ -47,7 +51,7 @@ echo "vn_uv = $&vn_uv"
 * The device totals carry a trailing blank in their names, so they are quoted.
 let pair_sq = "inoise_total_n.xamp.xmi1.nsg13_hv_nmos "^2 + "inoise_total_n.xamp.xmi2.nsg13_hv_nmos "^2
 let load_sq = "inoise_total_n.xamp.xmp1a.nsg13_hv_pmos "^2 + "inoise_total_n.xamp.xmp1b.nsg13_hv_pmos "^2 + "inoise_total_n.xamp.xmp1c.nsg13_hv_pmos "^2 + "inoise_total_n.xamp.xmp1d.nsg13_hv_pmos "^2 + "inoise_total_n.xamp.xmp2a.nsg13_hv_pmos "^2 + "inoise_total_n.xamp.xmp2b.nsg13_hv_pmos "^2 + "inoise_total_n.xamp.xmp2c.nsg13_hv_pmos "^2 + "inoise_total_n.xamp.xmp2d.nsg13_hv_pmos "^2 + "inoise_total_n.xamp.xmn1.nsg13_hv_nmos "^2 + "inoise_total_n.xamp.xmn2.nsg13_hv_nmos "^2
-let m1_sq = "inoise_total_n.xamp.xm1.nsg13_hv_pmos "^2
+let m1_sq = "inoise_total_n.xamp.xm1_01.nsg13_hv_pmos "^2 + "inoise_total_n.xamp.xm1_02.nsg13_hv_pmos "^2 + "inoise_total_n.xamp.xm1_03.nsg13_hv_pmos "^2 + "inoise_total_n.xamp.xm1_04.nsg13_hv_pmos "^2 + "inoise_total_n.xamp.xm1_05.nsg13_hv_pmos "^2 + "inoise_total_n.xamp.xm1_06.nsg13_hv_pmos "^2 + "inoise_total_n.xamp.xm1_07.nsg13_hv_pmos "^2 + "inoise_total_n.xamp.xm1_08.nsg13_hv_pmos "^2 + "inoise_total_n.xamp.xm1_09.nsg13_hv_pmos "^2 + "inoise_total_n.xamp.xm1_10.nsg13_hv_pmos "^2 + "inoise_total_n.xamp.xm1_11.nsg13_hv_pmos "^2 + "inoise_total_n.xamp.xm1_12.nsg13_hv_pmos "^2 + "inoise_total_n.xamp.xm1_13.nsg13_hv_pmos "^2 + "inoise_total_n.xamp.xm1_14.nsg13_hv_pmos "^2 + "inoise_total_n.xamp.xm1_15.nsg13_hv_pmos "^2 + "inoise_total_n.xamp.xm1_16.nsg13_hv_pmos "^2 + "inoise_total_n.xamp.xm1_17.nsg13_hv_pmos "^2 + "inoise_total_n.xamp.xm1_18.nsg13_hv_pmos "^2 + "inoise_total_n.xamp.xm1_19.nsg13_hv_pmos "^2 + "inoise_total_n.xamp.xm1_20.nsg13_hv_pmos "^2
 let vn_pair_uv = 1e6*sqrt(pair_sq)
 let vn_load_uv = 1e6*sqrt(load_sq)
 let vn_m1_uv = 1e6*sqrt(m1_sq)

@@ -2,9 +2,12 @@ bias_op: M1 operating point against the gate-bias law
 
 * supplies, common mode, ptat currents
 vdd vdda 0 {vdd}
+vddd vddd 0 {vddd}
+vsettle settledrive 0 0
+rsettle settledrive settle 1k
 vcm vcm 0 2.4
 bir vdda ir i=0.5u*(temper+273.15)/310.15
-bi1 i1 0 i=30p*(temper+273.15)/310.15
+bi1 vg 0 i=30p*(temper+273.15)/310.15
 btemp kelvin 0 v=temper+273.15
 
 * electrode
@@ -16,14 +19,16 @@ rleak mid site 1g
 vsig tissue vcm dc 0 ac 1
 xelectrode tissue in electrode
 
-* bias loop, one channel and three more M1 gates
-xbias vdda 0 ir i1 vcm vg s2 vbn vbp vbnc vbpc rf_bias
-xamp vdda 0 in vcm vg s2 vbn vbp vbnc vbpc out rf_amp
-xm1b vcm vg vcm s2 sg13_hv_pmos w=1u l=40u
-xm1c vcm vg vcm s2 sg13_hv_pmos w=1u l=40u
-xm1d vcm vg vcm s2 sg13_hv_pmos w=1u l=40u
+* bias loop, one channel and three more channels' M1 gate area
+xbias vdda vddd 0 ir vcm settle vg s2 s2 vbn vbp vbnc vbpc rf_bias
+xamp vdda 0 in vcm vg vbn vbp vbnc vbpc out out rf_amp
+xm1b vcm vg vcm vcm sg13_hv_pmos w=1u l=40u
+xm1c vcm vg vcm vcm sg13_hv_pmos w=1u l=40u
+xm1d vcm vg vcm vcm sg13_hv_pmos w=1u l=40u
 
 .nodeset v(xamp.inn)=2.4 v(out)=2.4
+* inner nodes of M1, which the operating point otherwise loses at 0 C
+.nodeset v(xamp.m1_1)=2.4 v(xamp.m1_2)=2.4 v(xamp.m1_3)=2.4 v(xamp.m1_4)=2.4 v(xamp.m1_5)=2.4 v(xamp.m1_6)=2.4 v(xamp.m1_7)=2.4 v(xamp.m1_8)=2.4 v(xamp.m1_9)=2.4 v(xamp.m1_10)=2.4 v(xamp.m1_11)=2.4 v(xamp.m1_12)=2.4 v(xamp.m1_13)=2.4 v(xamp.m1_14)=2.4 v(xamp.m1_15)=2.4 v(xamp.m1_16)=2.4 v(xamp.m1_17)=2.4 v(xamp.m1_18)=2.4 v(xamp.m1_19)=2.4
 
 .control
 optran 1 1 1 0 0 0
@@ -41,9 +46,10 @@ echo "if0_fa = $&if0_fa"
 echo "hp_formula_hz = $&hp_formula_hz"
 
 * M1 itself
-let m1_junction_fa = 1e15*(@n.xamp.xm1.nsg13_hv_pmos[ijs] + @n.xamp.xm1.nsg13_hv_pmos[ijd])
+let m1_junction_fa = 1e15*(@n.xamp.xm1_01.nsg13_hv_pmos[ijs] + @n.xamp.xm1_01.nsg13_hv_pmos[ijd] + @n.xamp.xm1_02.nsg13_hv_pmos[ijs] + @n.xamp.xm1_02.nsg13_hv_pmos[ijd] + @n.xamp.xm1_03.nsg13_hv_pmos[ijs] + @n.xamp.xm1_03.nsg13_hv_pmos[ijd] + @n.xamp.xm1_04.nsg13_hv_pmos[ijs] + @n.xamp.xm1_04.nsg13_hv_pmos[ijd] + @n.xamp.xm1_05.nsg13_hv_pmos[ijs] + @n.xamp.xm1_05.nsg13_hv_pmos[ijd] + @n.xamp.xm1_06.nsg13_hv_pmos[ijs] + @n.xamp.xm1_06.nsg13_hv_pmos[ijd] + @n.xamp.xm1_07.nsg13_hv_pmos[ijs] + @n.xamp.xm1_07.nsg13_hv_pmos[ijd] + @n.xamp.xm1_08.nsg13_hv_pmos[ijs] + @n.xamp.xm1_08.nsg13_hv_pmos[ijd] + @n.xamp.xm1_09.nsg13_hv_pmos[ijs] + @n.xamp.xm1_09.nsg13_hv_pmos[ijd] + @n.xamp.xm1_10.nsg13_hv_pmos[ijs] + @n.xamp.xm1_10.nsg13_hv_pmos[ijd] + @n.xamp.xm1_11.nsg13_hv_pmos[ijs] + @n.xamp.xm1_11.nsg13_hv_pmos[ijd] + @n.xamp.xm1_12.nsg13_hv_pmos[ijs] + @n.xamp.xm1_12.nsg13_hv_pmos[ijd] + @n.xamp.xm1_13.nsg13_hv_pmos[ijs] + @n.xamp.xm1_13.nsg13_hv_pmos[ijd] + @n.xamp.xm1_14.nsg13_hv_pmos[ijs] + @n.xamp.xm1_14.nsg13_hv_pmos[ijd] + @n.xamp.xm1_15.nsg13_hv_pmos[ijs] + @n.xamp.xm1_15.nsg13_hv_pmos[ijd] + @n.xamp.xm1_16.nsg13_hv_pmos[ijs] + @n.xamp.xm1_16.nsg13_hv_pmos[ijd] + @n.xamp.xm1_17.nsg13_hv_pmos[ijs] + @n.xamp.xm1_17.nsg13_hv_pmos[ijd] + @n.xamp.xm1_18.nsg13_hv_pmos[ijs] + @n.xamp.xm1_18.nsg13_hv_pmos[ijd] + @n.xamp.xm1_19.nsg13_hv_pmos[ijs] + @n.xamp.xm1_19.nsg13_hv_pmos[ijd] + @n.xamp.xm1_20.nsg13_hv_pmos[ijs] + @n.xamp.xm1_20.nsg13_hv_pmos[ijd])
 let junction_pct = 100*abs(m1_junction_fa)/if0_fa
-let hp_m1_hz = @n.xamp.xm1.nsg13_hv_pmos[gds]/(2*pi*c3)
+let m1_ohm = 1/@n.xamp.xm1_01.nsg13_hv_pmos[gds] + 1/@n.xamp.xm1_02.nsg13_hv_pmos[gds] + 1/@n.xamp.xm1_03.nsg13_hv_pmos[gds] + 1/@n.xamp.xm1_04.nsg13_hv_pmos[gds] + 1/@n.xamp.xm1_05.nsg13_hv_pmos[gds] + 1/@n.xamp.xm1_06.nsg13_hv_pmos[gds] + 1/@n.xamp.xm1_07.nsg13_hv_pmos[gds] + 1/@n.xamp.xm1_08.nsg13_hv_pmos[gds] + 1/@n.xamp.xm1_09.nsg13_hv_pmos[gds] + 1/@n.xamp.xm1_10.nsg13_hv_pmos[gds] + 1/@n.xamp.xm1_11.nsg13_hv_pmos[gds] + 1/@n.xamp.xm1_12.nsg13_hv_pmos[gds] + 1/@n.xamp.xm1_13.nsg13_hv_pmos[gds] + 1/@n.xamp.xm1_14.nsg13_hv_pmos[gds] + 1/@n.xamp.xm1_15.nsg13_hv_pmos[gds] + 1/@n.xamp.xm1_16.nsg13_hv_pmos[gds] + 1/@n.xamp.xm1_17.nsg13_hv_pmos[gds] + 1/@n.xamp.xm1_18.nsg13_hv_pmos[gds] + 1/@n.xamp.xm1_19.nsg13_hv_pmos[gds] + 1/@n.xamp.xm1_20.nsg13_hv_pmos[gds]
+let hp_m1_hz = 1/(m1_ohm*2*pi*c3)
 let delta_mv = 1000*(v(out) - v(xamp.inn))
 echo "m1_junction_fa = $&m1_junction_fa"
 echo "junction_pct = $&junction_pct"

@@ -41,8 +41,10 @@ vslow clkslow 0 pulse(0 {vddd} {tslow+dwell} 2n 2n {dwell/2-2n} {dwell} 4)
 rclk clkdrive clk 1k
 vrst rstdrive 0 pwl(0 0 {treset} 0 {treset+2n} {vddd})
 rrst rstdrive rst_n 1k
+vsettle settledrive 0 0
+rsettle settledrive settle 1k
 
-xtop vdda vddd 0 ir i1 vcm clk rst_n in1 in2 in3 in4 aout sync rf_top
+xtop vdda vddd 0 ir i1 vcm settle clk rst_n in1 in2 in3 in4 aout sync rf_top
 
 * sample switch and capacitor
 rsample aout samp 100
@@ -51,6 +53,11 @@ csample samp 0 10p
 .tran 5n {tstop} 0 20n
 .nodeset v(xtop.out1)=2.4 v(xtop.out2)=2.4 v(xtop.out3)=2.4 v(xtop.out4)=2.4
 .nodeset v(xtop.xamp1.inn)=2.4 v(xtop.xamp2.inn)=2.4 v(xtop.xamp3.inn)=2.4 v(xtop.xamp4.inn)=2.4
+* inner nodes of each M1, which the operating point otherwise loses at 0 C
+.nodeset v(xtop.xamp1.m1_1)=2.4 v(xtop.xamp1.m1_2)=2.4 v(xtop.xamp1.m1_3)=2.4 v(xtop.xamp1.m1_4)=2.4 v(xtop.xamp1.m1_5)=2.4 v(xtop.xamp1.m1_6)=2.4 v(xtop.xamp1.m1_7)=2.4 v(xtop.xamp1.m1_8)=2.4 v(xtop.xamp1.m1_9)=2.4 v(xtop.xamp1.m1_10)=2.4 v(xtop.xamp1.m1_11)=2.4 v(xtop.xamp1.m1_12)=2.4 v(xtop.xamp1.m1_13)=2.4 v(xtop.xamp1.m1_14)=2.4 v(xtop.xamp1.m1_15)=2.4 v(xtop.xamp1.m1_16)=2.4 v(xtop.xamp1.m1_17)=2.4 v(xtop.xamp1.m1_18)=2.4 v(xtop.xamp1.m1_19)=2.4
+.nodeset v(xtop.xamp2.m1_1)=2.4 v(xtop.xamp2.m1_2)=2.4 v(xtop.xamp2.m1_3)=2.4 v(xtop.xamp2.m1_4)=2.4 v(xtop.xamp2.m1_5)=2.4 v(xtop.xamp2.m1_6)=2.4 v(xtop.xamp2.m1_7)=2.4 v(xtop.xamp2.m1_8)=2.4 v(xtop.xamp2.m1_9)=2.4 v(xtop.xamp2.m1_10)=2.4 v(xtop.xamp2.m1_11)=2.4 v(xtop.xamp2.m1_12)=2.4 v(xtop.xamp2.m1_13)=2.4 v(xtop.xamp2.m1_14)=2.4 v(xtop.xamp2.m1_15)=2.4 v(xtop.xamp2.m1_16)=2.4 v(xtop.xamp2.m1_17)=2.4 v(xtop.xamp2.m1_18)=2.4 v(xtop.xamp2.m1_19)=2.4
+.nodeset v(xtop.xamp3.m1_1)=2.4 v(xtop.xamp3.m1_2)=2.4 v(xtop.xamp3.m1_3)=2.4 v(xtop.xamp3.m1_4)=2.4 v(xtop.xamp3.m1_5)=2.4 v(xtop.xamp3.m1_6)=2.4 v(xtop.xamp3.m1_7)=2.4 v(xtop.xamp3.m1_8)=2.4 v(xtop.xamp3.m1_9)=2.4 v(xtop.xamp3.m1_10)=2.4 v(xtop.xamp3.m1_11)=2.4 v(xtop.xamp3.m1_12)=2.4 v(xtop.xamp3.m1_13)=2.4 v(xtop.xamp3.m1_14)=2.4 v(xtop.xamp3.m1_15)=2.4 v(xtop.xamp3.m1_16)=2.4 v(xtop.xamp3.m1_17)=2.4 v(xtop.xamp3.m1_18)=2.4 v(xtop.xamp3.m1_19)=2.4
+.nodeset v(xtop.xamp4.m1_1)=2.4 v(xtop.xamp4.m1_2)=2.4 v(xtop.xamp4.m1_3)=2.4 v(xtop.xamp4.m1_4)=2.4 v(xtop.xamp4.m1_5)=2.4 v(xtop.xamp4.m1_6)=2.4 v(xtop.xamp4.m1_7)=2.4 v(xtop.xamp4.m1_8)=2.4 v(xtop.xamp4.m1_9)=2.4 v(xtop.xamp4.m1_10)=2.4 v(xtop.xamp4.m1_11)=2.4 v(xtop.xamp4.m1_12)=2.4 v(xtop.xamp4.m1_13)=2.4 v(xtop.xamp4.m1_14)=2.4 v(xtop.xamp4.m1_15)=2.4 v(xtop.xamp4.m1_16)=2.4 v(xtop.xamp4.m1_17)=2.4 v(xtop.xamp4.m1_18)=2.4 v(xtop.xamp4.m1_19)=2.4
 
 .control
 * A failed operating point must stop the run rather than fall back to a transient one.

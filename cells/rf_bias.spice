@@ -1,17 +1,23 @@
-.subckt rf_bias VDDA VSS IR I1 VCM VG S2 VBN VBP VBNC VBPC
+.subckt rf_bias VDDA VDDD VSS IR VCM SETTLE VG S2 SA VBN VBP VBNC VBPC
 
 * ir input, stacked diodes
-XMR1 VBN VBN VSS VSS sg13_hv_nmos w=2u l=2u $ VBN unit, 0.5 uA
-XMR2 IR IR VBN VSS sg13_hv_nmos w=2u l=2u $ cascode gate line, matches the copy cascodes
+* The IR copy into N enters the corner's exponent twice over, so its mirror is long and narrow:
+* gm/ID near 4.3 and 80 um2 a device give a copy sigma near 0.5 %, against 7 % for 2/2 um.
+XMR2 IR IR Q VSS sg13_hv_nmos w=2u l=2u $ cascode gate line, matches the copy cascodes
+XMQ1 Q Q VSS VSS sg13_hv_nmos w=2u l=40u $ precision diode, 0.5 uA
 
 * ir copy into N
-XMK1 NY VBN VSS VSS sg13_hv_nmos w=2u l=2u $ equal to XMR1, so the copy is 0.5 uA
-XMK2 N IR NY VSS sg13_hv_nmos w=2u l=2u $ holds XMK1 at the VDS of XMR1
+XMK1 NY Q VSS VSS sg13_hv_nmos w=2u l=40u $ equal to XMQ1, so the copy is 0.5 uA
+XMK2 N IR NY VSS sg13_hv_nmos w=2u l=2u $ holds XMK1 at the VDS of XMQ1
 
 * vbp line
-XMB1 BY VBN VSS VSS sg13_hv_nmos w=2u l=2u $ VBN unit, 0.5 uA
+XMB1 BY Q VSS VSS sg13_hv_nmos w=2u l=40u $ copy of XMQ1, 0.5 uA
 XMB2 VBP IR BY VSS sg13_hv_nmos w=2u l=2u $ cascode keeps the copy exact
 XMB3 VBP VBP VDDA VDDA sg13_hv_pmos w=4u l=2u $ VBP unit, 0.5 uA
+
+* vbn line
+XMB8 VBN VBP VDDA VDDA sg13_hv_pmos w=4u l=2u $ VBP unit, 0.5 uA
+XMR1 VBN VBN VSS VSS sg13_hv_nmos w=2u l=2u $ VBN unit, 0.5 uA
 
 * cascode gate lines
 XMB4 VBNC VBP VDDA VDDA sg13_hv_pmos w=4u l=2u $ VBP unit, 0.5 uA
@@ -27,43 +33,59 @@ XMA4 AD1 AD1 VDDA VDDA sg13_hv_pmos w=8u l=8u $ long load, low gm for offset
 XMA5 AD2 AD1 VDDA VDDA sg13_hv_pmos w=8u l=8u $ matches XMA4
 
 * amplifier A, output stage
-XMA6 AOUT AD2 VDDA VDDA sg13_hv_pmos w=24u l=8u ng=2 $ three loads wide for 1.5 uA at the load density
-XMA7 AOUT VBN VSS VSS sg13_hv_nmos w=4u l=2u $ two VBN units, 1 uA
-XCC AOUT CZ cap_cmim w=36.5u l=36.5u $ 2 pF Miller capacitor
+XMA6 SA AD2 VDDA VDDA sg13_hv_pmos w=24u l=8u ng=2 $ three loads wide for 1.5 uA at the load density
+XMA7 SA VBN VSS VSS sg13_hv_nmos w=4u l=2u $ two VBN units, 1 uA
+XCC1 SA CZ cap_cmim w=25.8u l=25.8u $ two 1 pF plates, 2 pF Miller capacitor
+XCC2 SA CZ cap_cmim w=25.8u l=25.8u
 XRZ CZ AD2 VSS rhigh w=0.5u l=25u $ about 1/gm of XMA6, cancels the right half-plane zero
 
-* A zero-volt probe splits A from S2 for the loop-gain testbench, and is a plain wire in every other run.
-VSTB S2 AOUT dc 0
+* A drives its own port SA, which the level above joins to S2. The loop-gain testbench breaks
+* the loop there.
 
 * gate-bias core
-XR S2 N VSS rhigh w=0.5u l=30.5u $ 97 kohm, R*IR near 2 VT
-XM2A VG VG S2 S2 sg13_hv_pmos w=1u l=2u $ M2 unit, one of 20
-XM2B VG VG S2 S2 sg13_hv_pmos w=1u l=2u $ M2 unit
-XM2C VG VG S2 S2 sg13_hv_pmos w=1u l=2u $ M2 unit
-XM2D VG VG S2 S2 sg13_hv_pmos w=1u l=2u $ M2 unit
-XM2E VG VG S2 S2 sg13_hv_pmos w=1u l=2u $ M2 unit
-XM2F VG VG S2 S2 sg13_hv_pmos w=1u l=2u $ M2 unit
-XM2G VG VG S2 S2 sg13_hv_pmos w=1u l=2u $ M2 unit
-XM2H VG VG S2 S2 sg13_hv_pmos w=1u l=2u $ M2 unit
-XM2I VG VG S2 S2 sg13_hv_pmos w=1u l=2u $ M2 unit
-XM2J VG VG S2 S2 sg13_hv_pmos w=1u l=2u $ M2 unit
-XM2K VG VG S2 S2 sg13_hv_pmos w=1u l=2u $ M2 unit
-XM2L VG VG S2 S2 sg13_hv_pmos w=1u l=2u $ M2 unit
-XM2M VG VG S2 S2 sg13_hv_pmos w=1u l=2u $ M2 unit
-XM2N VG VG S2 S2 sg13_hv_pmos w=1u l=2u $ M2 unit
-XM2O VG VG S2 S2 sg13_hv_pmos w=1u l=2u $ M2 unit
-XM2P VG VG S2 S2 sg13_hv_pmos w=1u l=2u $ M2 unit
-XM2Q VG VG S2 S2 sg13_hv_pmos w=1u l=2u $ M2 unit
-XM2R VG VG S2 S2 sg13_hv_pmos w=1u l=2u $ M2 unit
-XM2S VG VG S2 S2 sg13_hv_pmos w=1u l=2u $ M2 unit
-XM2T VG VG S2 S2 sg13_hv_pmos w=1u l=2u $ M2 unit
+* R is 100 kohm, which centres the nominal corner between 0.1 and 1 Hz over the crossings of
+* MOS and passive corners. Two 1 um wide segments keep its mismatch near 0.6 %.
+XRA S2 NR VSS rhigh w=1u l=34.5u $ half of R
+XRB NR N VSS rhigh w=1u l=34.5u $ half of R
+* M2 is twenty M1 units in parallel, in M1's n-well bias on VCM. With a common bulk the
+* slope factor drops out, and M2's source junction is forward biased by only R*IR.
+XM2A VG VG S2 VCM sg13_hv_pmos w=1u l=2u $ M1 unit, one of 20
+XM2B VG VG S2 VCM sg13_hv_pmos w=1u l=2u
+XM2C VG VG S2 VCM sg13_hv_pmos w=1u l=2u
+XM2D VG VG S2 VCM sg13_hv_pmos w=1u l=2u
+XM2E VG VG S2 VCM sg13_hv_pmos w=1u l=2u
+XM2F VG VG S2 VCM sg13_hv_pmos w=1u l=2u
+XM2G VG VG S2 VCM sg13_hv_pmos w=1u l=2u
+XM2H VG VG S2 VCM sg13_hv_pmos w=1u l=2u
+XM2I VG VG S2 VCM sg13_hv_pmos w=1u l=2u
+XM2J VG VG S2 VCM sg13_hv_pmos w=1u l=2u
+XM2K VG VG S2 VCM sg13_hv_pmos w=1u l=2u
+XM2L VG VG S2 VCM sg13_hv_pmos w=1u l=2u
+XM2M VG VG S2 VCM sg13_hv_pmos w=1u l=2u
+XM2N VG VG S2 VCM sg13_hv_pmos w=1u l=2u
+XM2O VG VG S2 VCM sg13_hv_pmos w=1u l=2u
+XM2P VG VG S2 VCM sg13_hv_pmos w=1u l=2u
+XM2Q VG VG S2 VCM sg13_hv_pmos w=1u l=2u
+XM2R VG VG S2 VCM sg13_hv_pmos w=1u l=2u
+XM2S VG VG S2 VCM sg13_hv_pmos w=1u l=2u
+XM2T VG VG S2 VCM sg13_hv_pmos w=1u l=2u
 
-* SPICE can't give one net two port names, so a short silicide strap joins I1 to VG.
-XRI1 I1 VG VSS rsil w=1u l=1u $ about 7 ohm
+* fast settle
+* SETTLE pulls 1 uA out of VG. M2 then carries it, VG drops about 0.35 V, and every M1 conducts
+* about 10^4 times harder. On release VG returns through M2 over a few milliseconds, slowly enough
+* that no channel keeps a step.
+XINV SETTLEB SETTLE VDDD VSS sg13g2_inv_1 $ smallest kit inverter, drives one pull-down
+XMN5 LA SETTLE VSS VSS sg13_hv_nmos w=2u l=0.45u $ pulls down against the weak latch at 1.08 V
+XMN6 LB SETTLEB VSS VSS sg13_hv_nmos w=2u l=0.45u $ pulls down against the weak latch at 1.08 V
+XMP5 LA LB VDDA VDDA sg13_hv_pmos w=0.3u l=6u $ weak so the pull-downs win at ss and 0 C
+XMP6 LB LA VDDA VDDA sg13_hv_pmos w=0.3u l=6u $ weak so the pull-downs win at ss and 0 C
+XMS1 SD VBN VSS VSS sg13_hv_nmos w=4u l=2u $ two VBN units, 1 uA
+XMS2 VG LB SD VSS sg13_hv_nmos w=1u l=4u $ long switch, off-state leakage far below I1
 
 * wire estimates
 cwire_vg VG VSS 30f
 cwire_s2 S2 VSS 50f
 cwire_n N VSS 10f
+cwire_nr NR VSS 10f
 
 .ends
