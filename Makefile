@@ -2,7 +2,7 @@ SIGNOFF_CONFIG := signoff/rombo_front.toml
 CORNER ?= tt
 RUNS := build/signoff/rombo_front.sim.frontend_tran/spec/frontend_tran
 
-.PHONY: all build layout frontend test bench signoff clean
+.PHONY: all build layout frontend test bench signoff crossings clean
 
 all: build
 
@@ -34,6 +34,10 @@ bench: build
 
 signoff: build
 	signoff run $(SIGNOFF_CONFIG)
+
+# shortest bench of each block at the crossings, outside CI; writes doc/crossings.rst
+crossings: build
+	python3 scripts/crossings.py
 
 clean:
 	rm -rf build

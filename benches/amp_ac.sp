@@ -28,6 +28,8 @@ xm1c vcm vg vcm vcm sg13_hv_pmos w=1u l=40u
 xm1d vcm vg vcm vcm sg13_hv_pmos w=1u l=40u
 
 * next stage, deselected, column held by another channel
+* The follower is not drawn, so a configuration of the drawn core takes its schematic from here.
+.include cells/rf_follow.spice
 xfollow vdda vddd 0 out 0 vbn vbp col rf_follow
 vcol col 0 1.9
 

@@ -28,6 +28,8 @@ xm1c vcm vg vcm vcm sg13_hv_pmos w=1u l=40u
 xm1d vcm vg vcm vcm sg13_hv_pmos w=1u l=40u
 
 * next stage, deselected, column held by another channel
+* The follower is not drawn, so a configuration of the drawn core takes its schematic from here.
+.include cells/rf_follow.spice
 xfollow vdda vddd 0 out 0 vbn vbp col rf_follow
 vcol col 0 1.9
 
@@ -46,18 +48,6 @@ noise v(out) vsig dec 20 1 10k 1
 setplot noise2
 let vn_uv = 1e6*inoise_total
 echo "vn_uv = $&vn_uv"
-
-* shares of the input pair and the loads
-* The device totals carry a trailing blank in their names, so they are quoted.
-let pair_sq = "inoise_total_n.xamp.xmi1.nsg13_hv_nmos "^2 + "inoise_total_n.xamp.xmi2.nsg13_hv_nmos "^2
-let load_sq = "inoise_total_n.xamp.xmp1a.nsg13_hv_pmos "^2 + "inoise_total_n.xamp.xmp1b.nsg13_hv_pmos "^2 + "inoise_total_n.xamp.xmp1c.nsg13_hv_pmos "^2 + "inoise_total_n.xamp.xmp1d.nsg13_hv_pmos "^2 + "inoise_total_n.xamp.xmp2a.nsg13_hv_pmos "^2 + "inoise_total_n.xamp.xmp2b.nsg13_hv_pmos "^2 + "inoise_total_n.xamp.xmp2c.nsg13_hv_pmos "^2 + "inoise_total_n.xamp.xmp2d.nsg13_hv_pmos "^2 + "inoise_total_n.xamp.xmn1.nsg13_hv_nmos "^2 + "inoise_total_n.xamp.xmn2.nsg13_hv_nmos "^2
-let m1_sq = "inoise_total_n.xamp.xm1_01.nsg13_hv_pmos "^2 + "inoise_total_n.xamp.xm1_02.nsg13_hv_pmos "^2 + "inoise_total_n.xamp.xm1_03.nsg13_hv_pmos "^2 + "inoise_total_n.xamp.xm1_04.nsg13_hv_pmos "^2 + "inoise_total_n.xamp.xm1_05.nsg13_hv_pmos "^2 + "inoise_total_n.xamp.xm1_06.nsg13_hv_pmos "^2 + "inoise_total_n.xamp.xm1_07.nsg13_hv_pmos "^2 + "inoise_total_n.xamp.xm1_08.nsg13_hv_pmos "^2 + "inoise_total_n.xamp.xm1_09.nsg13_hv_pmos "^2 + "inoise_total_n.xamp.xm1_10.nsg13_hv_pmos "^2 + "inoise_total_n.xamp.xm1_11.nsg13_hv_pmos "^2 + "inoise_total_n.xamp.xm1_12.nsg13_hv_pmos "^2 + "inoise_total_n.xamp.xm1_13.nsg13_hv_pmos "^2 + "inoise_total_n.xamp.xm1_14.nsg13_hv_pmos "^2 + "inoise_total_n.xamp.xm1_15.nsg13_hv_pmos "^2 + "inoise_total_n.xamp.xm1_16.nsg13_hv_pmos "^2 + "inoise_total_n.xamp.xm1_17.nsg13_hv_pmos "^2 + "inoise_total_n.xamp.xm1_18.nsg13_hv_pmos "^2 + "inoise_total_n.xamp.xm1_19.nsg13_hv_pmos "^2 + "inoise_total_n.xamp.xm1_20.nsg13_hv_pmos "^2
-let vn_pair_uv = 1e6*sqrt(pair_sq)
-let vn_load_uv = 1e6*sqrt(load_sq)
-let vn_m1_uv = 1e6*sqrt(m1_sq)
-echo "vn_pair_uv = $&vn_pair_uv"
-echo "vn_load_uv = $&vn_load_uv"
-echo "vn_m1_uv = $&vn_m1_uv"
 .endc
 
 .end

@@ -93,9 +93,4 @@ XCL1 OUT VSS cap_cmim w=30u l=30u $ three 1.35 pF plates, 4.06 pF, put the low-p
 XCL2 OUT VSS cap_cmim w=30u l=30u
 XCL3 OUT VSS cap_cmim w=30u l=30u
 
-* wire estimates
-cwire_out OUT VSS 30f
-cwire_inn INN VSS 15f
-cwire_vg VG VSS 20f
-
 .ends

@@ -82,10 +82,4 @@ XMP6 LB LA VDDA VDDA sg13_hv_pmos w=0.3u l=6u $ weak so the pull-downs win at ss
 XMS1 SD VBN VSS VSS sg13_hv_nmos w=4u l=2u $ two VBN units, 1 uA
 XMS2 VG LB SD VSS sg13_hv_nmos w=1u l=4u $ long switch, off-state leakage far below I1
 
-* wire estimates
-cwire_vg VG VSS 30f
-cwire_s2 S2 VSS 50f
-cwire_n N VSS 10f
-cwire_nr NR VSS 10f
-
 .ends

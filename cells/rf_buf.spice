@@ -21,7 +21,9 @@ XM7 OUT NB VSS VSS sg13_hv_nmos w=280u l=2u ng=140 $ 140 units, 70 uA
 
 * miller compensation
 XRZ D2 CZ VSS rhigh w=1u l=3.5u $ 5 kohm puts the zero in the left half plane near 13 MHz
-XCC CZ OUT cap_cmim w=51.6u l=51.6u $ 4 pF
+XCC1 CZ OUT cap_cmim w=29.76u l=29.76u $ three 1.333 pF plates, 4 pF
+XCC2 CZ OUT cap_cmim w=29.76u l=29.76u
+XCC3 CZ OUT cap_cmim w=29.76u l=29.76u
 
 * loop probe
 * A 0 V source closes the unity-gain loop. buf_stb sets its AC magnitude to inject the Tian probe

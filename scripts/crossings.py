@@ -1,0 +1,165 @@
+#!/usr/bin/env python3
+"""Run each block's shortest bench at the crossings and write doc/crossings.rst."""
+
+import argparse
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = "crossings/crossings.toml"
+
+# corner, extra temperatures, what the crossing stands for
+CROSSINGS = [
+    ("ss_cold", "", "slow MOS, wcs passives, 3.0 V, 0 C"),
+    ("ff_hot_3v0", "", "fast MOS, bcs passives, 3.0 V, 50 C"),
+    ("ff_wcs", "0,50", "fast MOS, wcs passives, 3.6 V"),
+    ("ss_bcs", "0,50", "slow MOS, bcs passives, 3.0 V"),
+    ("sf_cold", "", "slow NMOS, fast PMOS, wcs passives, 3.0 V, 0 C"),
+    ("fs_hot", "", "fast NMOS, slow PMOS, bcs passives, 3.6 V, 50 C"),
+]
+
+# bench and the figures that go into the table
+FIGURES = {
+    "bias_op": ["rir_mv", "copy_err_pct", "junction_pct", "hp_hz"],
+    "amp_ac": ["gain_db", "hp_hz", "lp_hz", "delta_mv"],
+    "amp_noise": ["vn_uv"],
+    "amp_stb": ["pm_deg"],
+    "bias_stb": ["pm_deg"],
+    "buf_stb": ["pm_deg"],
+    "buf_step": ["settle_fall_us", "settle_rise_us"],
+    "follow_dc": ["bbm_gap_ns", "sink_margin_mv", "source_margin_mv"],
+    "seq_spice": ["seq_errors", "sel_delay_ns"],
+    "chan_start": ["delta_mv", "release_step_mv"],
+    "frontend_tran": ["settle_mv", "slots_ok", "min_step_v"],
+}
+
+FIGURE_LINE = re.compile(r"^([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
+
+
+def read_figures(log_text):
+    """Figures printed as 'name = number' at the start of a line; the last value of a name wins."""
+    figures = {}
+    for line in log_text.splitlines():
+        match = FIGURE_LINE.match(line.strip())
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+def run_folder_label(folder_name, corner):
+    """tt_temp_50 -> 'temp=50' under corner tt; the corner's own run -> ''."""
+    if folder_name == corner:
+        return ""
+    prefix = corner + "_temp_"
+    if not folder_name.startswith(prefix):
+        raise ValueError(f"unexpected run folder {folder_name} under corner {corner}")
+    return "temp=" + folder_name[len(prefix):]
+
+
+def collect(out_folder, corner, bench):
+    """{label: figures} for every run of one bench at one corner, from run.log and post.log."""
+    bench_folder = out_folder / "spec" / bench
+    if not bench_folder.is_dir():
+        raise FileNotFoundError(f"{bench_folder} is missing")
+    runs = {}
+    for run in sorted(bench_folder.iterdir()):
+        if not run.is_dir():
+            continue
+        figures = {}
+        for log in ("run.log", "post.log"):
+            path = run / log
+            if path.exists():
+                figures.update(read_figures(path.read_text(errors="replace")))
+        runs[run_folder_label(run.name, corner)] = figures
+    if not runs:
+        raise FileNotFoundError(f"{bench_folder} holds no run")
+    return runs
+
+
+def format_value(value):
+    if value is None:
+        return "not printed"
+    return f"{value:.4g}"
+
+
+def write_report(results, commands, path):
+    lines = [
+        "Crossings",
+        "=========",
+        "",
+        "Each block's shortest bench at the crossings of MOS, passive, supply and temperature",
+        "corners that the sign-off corners leave out, from `make crossings`, which runs",
+        "``signoff sim " + CONFIG + " BENCH --corner CORNER --samples 0`` for each row below.",
+        "Drawn cells are simulated from their extracted netlists, the others from their",
+        "schematics. A figure that a run did not print reads 'not printed', and a failed run",
+        "reads 'failed' with its reason.",
+        "",
+        ".. list-table:: Crossings",
+        "   :header-rows: 1",
+        "",
+        "   * - Corner",
+        "     - Crossing",
+        "     - Extra temperatures",
+    ]
+    for corner, temps, about in CROSSINGS:
+        lines += [f"   * - {corner}", f"     - {about}", f"     - {temps or 'none'}"]
+    lines.append("")
+    for bench, names in FIGURES.items():
+        title = bench
+        lines += [title, "-" * len(title), "", ".. list-table::", "   :header-rows: 1", "",
+                  "   * - Run"] + [f"     - {name}" for name in names]
+        for corner, _temps, _about in CROSSINGS:
+            entry = results.get((corner, bench))
+            if isinstance(entry, str):
+                lines += [f"   * - {corner}", f"     - failed: {entry}"] + ["     -"] * (len(names) - 1)
+                continue
+            for label, figures in sorted(entry.items()):
+                where = f"{corner} {label}".strip()
+                lines.append(f"   * - {where}")
+                lines += [f"     - {format_value(figures.get(name))}" for name in names]
+        lines.append("")
+    lines += ["Commands", "--------", "", ".. code-block:: sh", ""]
+    lines += [f"   {command}" for command in commands]
+    lines.append("")
+    path.write_text("\n".join(lines))
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--jobs", default="4")
+    parser.add_argument("--out", default="build/crossings")
+    parser.add_argument("--report", default="doc/crossings.rst")
+    args = parser.parse_args()
+
+    results = {}
+    commands = []
+    failed = False
+    for corner, temps, _about in CROSSINGS:
+        out_folder = ROOT / args.out / corner
+        command = ["signoff", "sim", CONFIG, *FIGURES, "--corner", corner, "--samples", "0",
+                   "--out", str(out_folder.relative_to(ROOT)), "-j", args.jobs]
+        if temps:
+            command += ["--at", f"temp={temps}"]
+        commands.append(" ".join(command))
+        log = ROOT / args.out / f"{corner}.log"
+        log.parent.mkdir(parents=True, exist_ok=True)
+        with log.open("w") as handle:
+            status = subprocess.run(command, cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT).returncode
+        for bench in FIGURES:
+            try:
+                results[(corner, bench)] = collect(out_folder, corner, bench)
+            except (FileNotFoundError, ValueError) as error:
+                results[(corner, bench)] = str(error)
+                failed = True
+        if status != 0:
+            failed = True
+            print(f"crossings: signoff sim failed at {corner}, see {log}", file=sys.stderr)
+
+    write_report(results, commands, ROOT / args.report)
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

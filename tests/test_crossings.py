@@ -1,0 +1,38 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+import crossings  # noqa: E402
+
+CASES = Path(__file__).parent / "cases" / "crossings"
+
+
+def test_reads_echo_print_and_meas_lines():
+    figures = crossings.read_figures((CASES / "spec/bias_op/ff_wcs_temp_0/run.log").read_text())
+    assert figures == {"rir_mv": 59.868, "copy_err_pct": 0.000608403,
+                       "hp_hz": 0.1622604, "peak_db": 45.87557}
+
+
+def test_last_value_wins_and_sign_is_kept():
+    figures = crossings.read_figures((CASES / "spec/bias_op/ff_wcs_temp_50/run.log").read_text())
+    assert figures["rir_mv"] == 44.0
+    assert figures["hp_hz"] == -0.25
+
+
+def test_garbled_lines_give_no_figure():
+    assert crossings.read_figures("hp_hz = nan\nhp_hz=\n= 3\nTEMP = 0.0 and more") == {"TEMP": 0.0}
+
+
+def test_collects_every_temperature_run():
+    runs = crossings.collect(CASES, "ff_wcs", "bias_op")
+    assert sorted(runs) == ["temp=0", "temp=50"]
+    assert runs["temp=0"]["hp_hz"] == pytest.approx(0.1622604)
+
+
+def test_missing_bench_or_foreign_folder_fails():
+    with pytest.raises(FileNotFoundError):
+        crossings.collect(CASES, "ff_wcs", "amp_ac")
+    with pytest.raises(ValueError):
+        crossings.collect(CASES, "ss_bcs", "bias_op")
