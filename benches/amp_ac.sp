@@ -19,8 +19,8 @@ vsig tissue vcm dc 0 ac 1
 xelectrode tissue in electrode
 
 * bias loop and one channel
-xbias vdda vddd 0 ir vcm settle vg s2 s2 vbn vbp vbnc vbpc rf_bias
-xamp vdda 0 in vcm vg vbn vbp vbnc vbpc out out rf_amp
+xbias vdda vddd 0 ir vcm settle vg s2 s2 vbn vbp vbnc vbpc setn setp rf_bias
+xamp vdda 0 in vcm vg vbn vbp vbnc vbpc setn setp out out rf_amp
 
 * three more channels' M1 gate area on VG, so the loop carries four channels
 xm1b vcm vg vcm vcm sg13_hv_pmos w=1u l=40u

@@ -20,8 +20,10 @@ vsig tissue vcm dc 0 ac 1
 xelectrode tissue in electrode
 
 * bias loop, one channel and three more channels' M1 gate area
-xbias vdda vddd 0 ir vcm settle vg s2 s2 vbn vbp vbnc vbpc rf_bias
-xamp vdda 0 in vcm vg vbn vbp vbnc vbpc out out rf_amp
+xbias vdda vddd 0 ir vcm settle vg s2 sa vbn vbp vbnc vbpc setn setp rf_bias
+* A's output current into S2 is the IR copy through R plus I1 through M2
+vsa sa s2 0
+xamp vdda 0 in vcm vg vbn vbp vbnc vbpc setn setp out out rf_amp
 xm1b vcm vg vcm vcm sg13_hv_pmos w=1u l=40u
 xm1c vcm vg vcm vcm sg13_hv_pmos w=1u l=40u
 xm1d vcm vg vcm vcm sg13_hv_pmos w=1u l=40u
@@ -46,19 +48,14 @@ echo "if0_fa = $&if0_fa"
 echo "hp_formula_hz = $&hp_formula_hz"
 
 * M1 itself
-let m1_junction_fa = 1e15*(@n.xamp.xm1_01.nsg13_hv_pmos[ijs] + @n.xamp.xm1_01.nsg13_hv_pmos[ijd] + @n.xamp.xm1_02.nsg13_hv_pmos[ijs] + @n.xamp.xm1_02.nsg13_hv_pmos[ijd] + @n.xamp.xm1_03.nsg13_hv_pmos[ijs] + @n.xamp.xm1_03.nsg13_hv_pmos[ijd] + @n.xamp.xm1_04.nsg13_hv_pmos[ijs] + @n.xamp.xm1_04.nsg13_hv_pmos[ijd] + @n.xamp.xm1_05.nsg13_hv_pmos[ijs] + @n.xamp.xm1_05.nsg13_hv_pmos[ijd] + @n.xamp.xm1_06.nsg13_hv_pmos[ijs] + @n.xamp.xm1_06.nsg13_hv_pmos[ijd] + @n.xamp.xm1_07.nsg13_hv_pmos[ijs] + @n.xamp.xm1_07.nsg13_hv_pmos[ijd] + @n.xamp.xm1_08.nsg13_hv_pmos[ijs] + @n.xamp.xm1_08.nsg13_hv_pmos[ijd] + @n.xamp.xm1_09.nsg13_hv_pmos[ijs] + @n.xamp.xm1_09.nsg13_hv_pmos[ijd] + @n.xamp.xm1_10.nsg13_hv_pmos[ijs] + @n.xamp.xm1_10.nsg13_hv_pmos[ijd] + @n.xamp.xm1_11.nsg13_hv_pmos[ijs] + @n.xamp.xm1_11.nsg13_hv_pmos[ijd] + @n.xamp.xm1_12.nsg13_hv_pmos[ijs] + @n.xamp.xm1_12.nsg13_hv_pmos[ijd] + @n.xamp.xm1_13.nsg13_hv_pmos[ijs] + @n.xamp.xm1_13.nsg13_hv_pmos[ijd] + @n.xamp.xm1_14.nsg13_hv_pmos[ijs] + @n.xamp.xm1_14.nsg13_hv_pmos[ijd] + @n.xamp.xm1_15.nsg13_hv_pmos[ijs] + @n.xamp.xm1_15.nsg13_hv_pmos[ijd] + @n.xamp.xm1_16.nsg13_hv_pmos[ijs] + @n.xamp.xm1_16.nsg13_hv_pmos[ijd] + @n.xamp.xm1_17.nsg13_hv_pmos[ijs] + @n.xamp.xm1_17.nsg13_hv_pmos[ijd] + @n.xamp.xm1_18.nsg13_hv_pmos[ijs] + @n.xamp.xm1_18.nsg13_hv_pmos[ijd] + @n.xamp.xm1_19.nsg13_hv_pmos[ijs] + @n.xamp.xm1_19.nsg13_hv_pmos[ijd] + @n.xamp.xm1_20.nsg13_hv_pmos[ijs] + @n.xamp.xm1_20.nsg13_hv_pmos[ijd])
-let junction_pct = 100*abs(m1_junction_fa)/if0_fa
-let m1_ohm = 1/@n.xamp.xm1_01.nsg13_hv_pmos[gds] + 1/@n.xamp.xm1_02.nsg13_hv_pmos[gds] + 1/@n.xamp.xm1_03.nsg13_hv_pmos[gds] + 1/@n.xamp.xm1_04.nsg13_hv_pmos[gds] + 1/@n.xamp.xm1_05.nsg13_hv_pmos[gds] + 1/@n.xamp.xm1_06.nsg13_hv_pmos[gds] + 1/@n.xamp.xm1_07.nsg13_hv_pmos[gds] + 1/@n.xamp.xm1_08.nsg13_hv_pmos[gds] + 1/@n.xamp.xm1_09.nsg13_hv_pmos[gds] + 1/@n.xamp.xm1_10.nsg13_hv_pmos[gds] + 1/@n.xamp.xm1_11.nsg13_hv_pmos[gds] + 1/@n.xamp.xm1_12.nsg13_hv_pmos[gds] + 1/@n.xamp.xm1_13.nsg13_hv_pmos[gds] + 1/@n.xamp.xm1_14.nsg13_hv_pmos[gds] + 1/@n.xamp.xm1_15.nsg13_hv_pmos[gds] + 1/@n.xamp.xm1_16.nsg13_hv_pmos[gds] + 1/@n.xamp.xm1_17.nsg13_hv_pmos[gds] + 1/@n.xamp.xm1_18.nsg13_hv_pmos[gds] + 1/@n.xamp.xm1_19.nsg13_hv_pmos[gds] + 1/@n.xamp.xm1_20.nsg13_hv_pmos[gds]
-let hp_m1_hz = 1/(m1_ohm*2*pi*c3)
+* Junction leakage into the chain and the operating-point offset both show as a corner off the
+* formula, which an extracted netlist lets no bench read device by device.
 let delta_mv = 1000*(v(out) - v(xamp.inn))
-echo "m1_junction_fa = $&m1_junction_fa"
-echo "junction_pct = $&junction_pct"
-echo "hp_m1_hz = $&hp_m1_hz"
 echo "delta_mv = $&delta_mv"
 
 * IR copy into N and the bias currents
 let ir_bench = 0.5u*v(kelvin)/310.15
-let copy_err_pct = 100*(@n.xbias.xmk2.nsg13_hv_nmos[ids] - ir_bench)/ir_bench
+let copy_err_pct = 100*(i(vsa) - i1_bench - ir_bench)/ir_bench
 let supply_ua = -1e6*vdd#branch
 echo "copy_err_pct = $&copy_err_pct"
 echo "supply_ua = $&supply_ua"
@@ -68,6 +65,8 @@ ac dec 50 1m 100
 meas ac peak_db max vdb(out)
 let corner_db = peak_db - 3
 meas ac hp_hz when vdb(out)=$&corner_db rise=1
+let formula_pct = 100*(hp_hz/op1.hp_formula_hz - 1)
+echo "formula_pct = $&formula_pct"
 .endc
 
 .end

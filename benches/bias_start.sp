@@ -10,7 +10,7 @@ bir vdda ir i=0.5u*(temper+273.15)/310.15*v(vdda)/{vdd}
 bi1 vg 0 i=30p*(temper+273.15)/310.15*v(vdda)/{vdd}
 
 * bias loop with four channels' M1 gate area on VG
-xbias vdda vddd 0 ir vcm settle vg s2 s2 vbn vbp vbnc vbpc rf_bias
+xbias vdda vddd 0 ir vcm settle vg s2 s2 vbn vbp vbnc vbpc setn setp rf_bias
 xm1a vcm vg vcm vcm sg13_hv_pmos w=1u l=40u
 xm1b vcm vg vcm vcm sg13_hv_pmos w=1u l=40u
 xm1c vcm vg vcm vcm sg13_hv_pmos w=1u l=40u

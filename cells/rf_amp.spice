@@ -1,4 +1,4 @@
-.subckt rf_amp VDDA VSS IN VCM VG VBN VBP VBNC VBPC OUT FB
+.subckt rf_amp VDDA VSS IN VCM VG VBN VBP VBNC VBPC SETN SETP OUT FB
 
 * input pair
 XMI1 FOLDB INN TAIL VSS sg13_hv_nmos w=400u l=4u ng=20 $ 1600 um2 for flicker, 2 uA in weak inversion
@@ -87,6 +87,13 @@ XM1_17 M1_16 VG M1_17 VCM sg13_hv_pmos w=1u l=2u
 XM1_18 M1_17 VG M1_18 VCM sg13_hv_pmos w=1u l=2u
 XM1_19 M1_18 VG M1_19 VCM sg13_hv_pmos w=1u l=2u
 XM1_20 M1_19 VG INN VCM sg13_hv_pmos w=1u l=2u
+
+* fast settle
+* SETN low closes XSW across C3, so the OTA holds INN and FB together. On release XSWD, with
+* drain and source on INN, takes back the channel and overlap charge that XSW leaves on INN.
+* Both sit in M1's well on VCM, so their junctions on INN carry no bias.
+XSW FB SETN INN VCM sg13_hv_pmos w=0.73u l=0.4u $ small, its charge lands on 200 fF
+XSWD INN SETP INN VCM sg13_hv_pmos w=0.3u l=0.4u $ 0.3/0.73 of XSW centres the release step over corners and 0 to 50 C
 
 * load
 XCL1 OUT VSS cap_cmim w=30u l=30u $ three 1.35 pF plates, 4.06 pF, put the low-pass corner near 10 kHz

@@ -1,4 +1,4 @@
-.subckt rf_bias VDDA VDDD VSS IR VCM SETTLE VG S2 SA VBN VBP VBNC VBPC
+.subckt rf_bias VDDA VDDD VSS IR VCM SETTLE VG S2 SA VBN VBP VBNC VBPC SETN SETP
 
 * ir input, stacked diodes
 * The IR copy into N enters the corner's exponent twice over, so its mirror is long and narrow:
@@ -71,15 +71,17 @@ XM2S VG VG S2 VCM sg13_hv_pmos w=1u l=2u
 XM2T VG VG S2 VCM sg13_hv_pmos w=1u l=2u
 
 * fast settle
-* SETTLE pulls 1 uA out of VG. M2 then carries it, VG drops about 0.35 V, and every M1 conducts
-* about 10^4 times harder. On release VG returns through M2 over a few milliseconds, slowly enough
-* that no channel keeps a step.
+* SETTLE is shifted to VDDA and drives the switch across C3 in every channel. SETN and SETP
+* come from one latch node through two equal inverters, so their edges are one gate delay apart
+* and the dummy in each channel cancels the switch's charge.
 XINV SETTLEB SETTLE VDDD VSS sg13g2_inv_1 $ smallest kit inverter, drives one pull-down
 XMN5 LA SETTLE VSS VSS sg13_hv_nmos w=2u l=0.45u $ pulls down against the weak latch at 1.08 V
 XMN6 LB SETTLEB VSS VSS sg13_hv_nmos w=2u l=0.45u $ pulls down against the weak latch at 1.08 V
 XMP5 LA LB VDDA VDDA sg13_hv_pmos w=0.3u l=6u $ weak so the pull-downs win at ss and 0 C
 XMP6 LB LA VDDA VDDA sg13_hv_pmos w=0.3u l=6u $ weak so the pull-downs win at ss and 0 C
-XMS1 SD VBN VSS VSS sg13_hv_nmos w=4u l=2u $ two VBN units, 1 uA
-XMS2 VG LB SD VSS sg13_hv_nmos w=1u l=4u $ long switch, off-state leakage far below I1
+XMN7 SETN LB VSS VSS sg13_hv_nmos w=1u l=0.45u $ equal rise and fall into four channels
+XMP7 SETN LB VDDA VDDA sg13_hv_pmos w=2u l=0.4u $ equal rise and fall into four channels
+XMN8 SETP SETN VSS VSS sg13_hv_nmos w=1u l=0.45u $ matches XMN7
+XMP8 SETP SETN VDDA VDDA sg13_hv_pmos w=2u l=0.4u $ matches XMP7
 
 .ends

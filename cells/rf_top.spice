@@ -2,13 +2,13 @@
 
 * shared bias
 * The gate line of every M1 is the I1 pin itself, since I1 is drawn from it.
-xbias VDDA VDDD VSS IR VCM SETTLE I1 S2 S2 VBN VBP VBNC VBPC rf_bias
+xbias VDDA VDDD VSS IR VCM SETTLE I1 S2 S2 VBN VBP VBNC VBPC SETN SETP rf_bias
 
 * channels
-xamp1 VDDA VSS IN1 VCM I1 VBN VBP VBNC VBPC OUT1 OUT1 rf_amp
-xamp2 VDDA VSS IN2 VCM I1 VBN VBP VBNC VBPC OUT2 OUT2 rf_amp
-xamp3 VDDA VSS IN3 VCM I1 VBN VBP VBNC VBPC OUT3 OUT3 rf_amp
-xamp4 VDDA VSS IN4 VCM I1 VBN VBP VBNC VBPC OUT4 OUT4 rf_amp
+xamp1 VDDA VSS IN1 VCM I1 VBN VBP VBNC VBPC SETN SETP OUT1 OUT1 rf_amp
+xamp2 VDDA VSS IN2 VCM I1 VBN VBP VBNC VBPC SETN SETP OUT2 OUT2 rf_amp
+xamp3 VDDA VSS IN3 VCM I1 VBN VBP VBNC VBPC SETN SETP OUT3 OUT3 rf_amp
+xamp4 VDDA VSS IN4 VCM I1 VBN VBP VBNC VBPC SETN SETP OUT4 OUT4 rf_amp
 
 xfollow1 VDDA VDDD VSS OUT1 SEL1 VBN VBP COL rf_follow
 xfollow2 VDDA VDDD VSS OUT2 SEL2 VBN VBP COL rf_follow

@@ -91,3 +91,63 @@ Timestep too small at falling clock edges
    trouble reported on IR and then on CLK. The clock was a behavioural source that chose
    between a fast and a slow pulse train by time. Two counted pulse trains in series drive it
    now, and the run completes with Gear integration.
+
+Corners, mismatch and the drawn core
+------------------------------------
+
+IR copy set the spread of the corner
+   The mirror that copies IR into N was 2/2 um. At ss_cold its gm/ID of 15/V turned the pair's
+   threshold mismatch into a copy sigma near 7.6 %, which the exponent multiplies by R*IR/VT,
+   so one sample of 16 fell to 0.092 Hz. The reference diode and both copies are now 2/40 um
+   (gm/ID 4.3/V, 80 um2), a copy sigma near 0.5 %. VBN is no longer the reference diode, and
+   its 0.5 uA now comes from a VBP copy.
+
+M1 and M2 of two geometries
+   M1 was one 1/40 um device against twenty 1/2 um units of M2, so the loop cancelled the
+   threshold of a 2 um gate in a 40 um one. M1 is now twenty 1/2 um units in series, the unit of
+   M2, and the corner no longer moves with the MOS corner (0.176 Hz at 0 C with wcs passives for
+   both ff and ss MOS, amp_ac). The tt corner moved from 0.288 Hz to 0.365 Hz, and R was
+   re-centred.
+
+Chain of M1 units leaked more than IF0
+   With the common n-well on S2, the nineteen inner diffusions of the series M1 sat about 50 mV
+   below the well and leaked 3.3 fA at tt (27 % of IF0) and 11.8 fA at ff_hot (57 %), and the
+   operating point moved by 8.7 mV. The common well is now on VCM, where M1's diffusions have
+   no bias. The chain's junction current fell to 0.0003 fA at tt and 0.017 fA at ff_hot. The
+   common-bulk law needs only a shared well, not any one potential on it, and M2's source is
+   then forward biased by just R*IR.
+
+Operating point lost at 0 C
+   amp_ac at tt and 0 C found no operating point once M1 had nineteen inner nodes. The channel
+   benches now set those nodes to VCM with .nodeset, as they do INN and OUT.
+
+Corner centred on the sign-off corners only
+   The nominal corner ran from 0.176 Hz (wcs passives, 0 C) to 0.645 Hz (bcs passives, 37 C),
+   a geometric centre of 0.337 Hz. R went from 97 to 100 kohm, as two 1/34.5 um rhigh
+   segments whose mismatch is near 0.6 %, and the crossings now span 0.162 to 0.616 Hz
+   around 0.316 Hz.
+
+Cells that could not pass LVS
+   rf_amp and rf_bias held zero-volt probe sources, wire-estimate capacitors and a silicide
+   strap from I1 to VG, none of which a layout can hold. The loop-gain benches now break the
+   loops between two ports that the level above joins (OUT and FB, SA and S2), I1 is the VG
+   line itself, and the drawn cells lost their wire estimates to their extraction.
+
+Channel benches probed devices by name
+   amp_noise summed noise by device name and bias_op read device currents, which an
+   extracted netlist renumbers, so both failed once the cells were drawn. The benches now
+   read node voltages and bench ammeters only.
+
+Layout rule failures
+   The generators reset the box to the origin, so each device size is drawn once in its own
+   cell and placed with getcell. Gate contacts on one end let the guard ring cut the pSD
+   margin of the gates (49 pSD.i errors in rf_bias), so both ends carry contacts. Short metal
+   pads failed the minimum areas of Metal1, Metal2, Metal3 and Metal4 and were enlarged.
+   Metal5 straps beside the MIM plates failed M5.f until they were moved 1 um away. Magic
+   writes rhigh without its nSD and EXTBlock layers, which the script adds to the GDS with
+   KLayout's Python module. M1 units at a pitch between 3.22 and 4.08 um break TGO.e and
+   pSD.b, so rf_amp places them at 4.2 um and rf_bias abuts them at 3.92 um.
+
+Untied substrate in LVS
+   The guard rings and mirror sources of rf_amp met on Metal1 but not the VSS label, so LVS
+   saw two grounds. XMN2's source bus now runs to the VSS trunk.

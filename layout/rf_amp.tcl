@@ -33,6 +33,14 @@ proc trunk {x buses {reach {}}} {
     foreach y $reach {via via4 $x $y}
 }
 
+# via stack with a square pad on each metal between the cuts
+proc stack {x y cuts} {
+    foreach cut $cuts {via $cut $x $y}
+    foreach layer [lrange {m2 m3 m4} 0 [expr {[llength $cuts] - 2}]] {
+        rect $layer [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    }
+}
+
 proc pin {name layer x y} {
     box values [format %.3fum [expr {$x - 0.05}]] [format %.3fum [expr {$y - 0.05}]] \
         [format %.3fum [expr {$x + 0.05}]] [format %.3fum [expr {$y + 0.05}]]
@@ -83,6 +91,10 @@ set nmir [magic::gencell_makecell sg13g2::sg13_hv_nmos w 2 l 24 nf 1 guard 1 dop
 set pstack [magic::gencell_makecell sg13g2::sg13_hv_pmos w 12 l 2 nf 8 guard 1 doports 0]
 set pcas [magic::gencell_makecell sg13g2::sg13_hv_pmos w 4 l 2 nf 2 guard 1 doports 0]
 set punit [magic::gencell_makecell sg13g2::sg13_hv_pmos w 1 l 2 nf 1 guard 0 doports 0]
+set psw [magic::gencell_makecell sg13g2::sg13_hv_pmos w 0.73 l 0.4 nf 1 guard 0 \
+    topc 1 botc 0 viasrc 0 viadrn 0 doports 0]
+set pswd [magic::gencell_makecell sg13g2::sg13_hv_pmos w 0.3 l 0.4 nf 1 guard 0 \
+    topc 0 botc 1 viasrc 0 viadrn 0 viagate 0 doports 0]
 set c1 [magic::gencell_makecell sg13g2::cap_cmim w 29.76 l 29.76 nx 6 ny 5 doports 0]
 set c3 [magic::gencell_makecell sg13g2::cap_cmim w 11.5 l 11.5 doports 0]
 set cl [magic::gencell_makecell sg13g2::cap_cmim w 30 l 30 nx 1 ny 3 doports 0]
@@ -238,6 +250,40 @@ hwire m3 $ym1 40.94 43.8 0.3
 set c1bottom 133
 trunk 43.5 $ym1 [list 105 [expr {$c1bottom - 1.35}]]
 
+# fast-settle switches at the fb end of the row
+# Both sit in an arm of the row's well between the row and the c3 array, with the gates
+# contacted on the sides away from inn. Their drain and source strips carry no metal2, which
+# at these widths would fall under the metal2 minimum area. The gate of xswd has no via
+# either, because with one the generator widens its metal1 pad to 0.16 um from the strips.
+# Magic extracts xswd, whose drain and source are both inn, with the metal1 area and
+# perimeter of all of inn as its source junction, about 44 fF to the well that is not drawn.
+set xsw -50.0
+set ysw 111.8
+set yswd 109.4
+rect nwell -52.0 108.0 -47.2 116.3
+place xsw $psw $xsw $ysw
+place xswd $pswd $xsw $yswd
+
+# inn from xswd and the right strip of xsw up to m5
+rect m1 [expr {$xsw - 0.52}] [expr {$yswd + 0.015}] [expr {$xsw - 0.26}] 110.25
+rect m1 [expr {$xsw + 0.26}] [expr {$yswd + 0.015}] [expr {$xsw + 0.52}] [expr {$ysw - 0.28}]
+rect m1 [expr {$xsw - 0.52}] 109.85 -48.25 110.25
+stack -48.5 110.05 {via1 via2 via3 via4}
+vwire m5 -48.5 104.5 110.35 1.0
+
+# fb from the left strip of xsw to the m4 landing of the chain
+rect m1 -51.55 [expr {$ysw - 0.15}] [expr {$xsw - 0.26}] [expr {$ysw + 0.15}]
+stack -51.3 $ysw {via1 via2 via3}
+vwire m4 -51.3 [expr {$ysw - 0.3}] [expr {$ym1 + 0.3}] 0.6
+hwire m4 $ym1 -51.6 -47.9 0.6
+
+# setn and setp leave to the left
+vwire m2 $xsw [expr {$ysw + 0.45}] 113.3 0.26
+hwire m2 113.15 -52.0 [expr {$xsw + 0.13}] 0.3
+rect m1 [expr {$xsw - 0.18}] 107.8 [expr {$xsw + 0.18}] [expr {$yswd - 0.195}]
+via via1 $xsw 108.05
+hwire m2 108.05 -52.0 [expr {$xsw + 0.15}] 0.3
+
 # c3 with eight dummies
 set cx3 -75
 set cy3 [expr {$ym1 - 8.25}]
@@ -326,6 +372,8 @@ pin VBN m3 30 $bus(xmt,g)
 pin VBP m3 0 $bus(xmp1a,g)
 pin VBNC m3 0 $bus(xmnc1,g)
 pin VBPC m3 0 $bus(xmpc1,g)
+pin SETN m2 -51.8 113.15
+pin SETP m2 -51.8 108.05
 pin OUT m5 20 $cyl
 pin FB m3 -44 $ym1
 pin INN m5 0 105

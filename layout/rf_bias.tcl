@@ -52,6 +52,11 @@ unit p_4x2 sg13_hv_pmos [dict merge $mos {w 4 l 2}]
 unit p_4x24 sg13_hv_pmos [dict merge $mos {w 4 l 24}]
 unit p_8x8 sg13_hv_pmos [dict merge $mos {w 8 l 8}]
 unit p_12x8 sg13_hv_pmos [dict merge $mos {w 12 l 8}]
+unit p_2x04 sg13_hv_pmos [dict merge $mos {w 2 l 0.4}]
+# a gate drop between the source and drain straps of a 0.4 um device breaks the metal2 spacing,
+# so the gate is taken upwards instead, and both contacts are widened to the metal1 minimum area
+rect m1 -0.6 1.14 0.6 1.3
+rect m1 -0.6 -1.3 0.6 -1.14
 unit p_03x6 sg13_hv_pmos [dict merge $mos {w 0.3 l 6}]
 # the source and drain metal of a 0.3 um device is under the metal1 minimum area
 rect m1 -3.34 -0.3 -3.17 0.3
@@ -63,11 +68,12 @@ unit n_1x40 sg13_hv_nmos [dict merge $mos {w 1 l 40}]
 unit n_2x2 sg13_hv_nmos [dict merge $mos {w 2 l 2}]
 unit n_4x20 sg13_hv_nmos [dict merge $mos {w 4 l 20}]
 unit n_4x2 sg13_hv_nmos [dict merge $mos {w 4 l 2}]
-unit n_1x4 sg13_hv_nmos [dict merge $mos {w 1 l 4}]
 unit n_2x045 sg13_hv_nmos [dict merge $mos {w 2 l 0.45}]
 # gate contacts of a 0.45 um device are under the metal1 minimum area, so both are tied
 # through the channel
 rect m1 -0.085 -1.3 0.085 1.3
+unit n_1x045 sg13_hv_nmos [dict merge $mos {w 1 l 0.45}]
+rect m1 -0.085 -0.8 0.085 0.8
 unit r_1x345 rhigh {w 1 l 34.5 bar 0 guard 0}
 unit r_05x25 rhigh {w 0.5 l 25 bar 0 guard 0}
 unit cmim cap_cmim {w 25.8 l 25.8}
@@ -81,7 +87,7 @@ set pin(inv,VDD) {2.1 3.78}
 load rf_bias
 
 # nets that run vertically on metal4 at the right-hand side
-set spines {VSS N VDDA VDDD VCM IR SETTLE VBP VBN VBNC VBPC AD1 AD2 LA LB VG S2 SA CZ}
+set spines {VSS N VDDA VDDD VCM IR SETTLE VBP VBN VBNC VBPC AD1 AD2 LA LB VG S2 SA CZ SETN SETP}
 
 # every item places one unit; its pins either drop onto the row's own ring bar or onto a
 # channel track below the row
@@ -122,6 +128,7 @@ proc row {items barnet ytop} {
             getcell rf_bias_$name child 0 0
         }
         identify $inst
+        set ::origin($inst) [list $ox $oy]
         set x [expr {$ox + [lindex $bb 2]}]
 
         foreach {label net} $terms {
@@ -185,6 +192,20 @@ proc spine_x {net} {
     g [expr {$::xspine + $::spine_pitch * [lsearch $::spines $net]}]
 }
 
+# gate taken up to its own metal3 line above the row, then to its spine
+proc gate_up {inst name net y} {
+    lassign $::origin($inst) ox oy
+    lassign $::pin($name,G) px py
+    set tx [expr {$ox + $px}]
+    set ty [expr {$oy + $py}]
+    via via1 $tx $ty
+    rect m1 [expr {$tx - 0.15}] [expr {$ty - 0.105}] [expr {$tx + 0.15}] [expr {$ty + 0.105}]
+    strap $tx [expr {$y + 0.15}] [expr {$ty - 0.15}]
+    via via2 $tx $y
+    rect m3 [expr {$tx - 0.15}] [expr {$y - 0.15}] [expr {[spine_x $net] + 0.15}] [expr {$y + 0.15}]
+    stack $net $y 3
+}
+
 # joins a bar (metal1) or a track (metal3) to its spine
 proc stack {net y from} {
     set x [spine_x $net]
@@ -234,7 +255,11 @@ set y [row {
     {xma6b p_12x8 {D SA G AD2 S VDDA}}
     {xmp5 p_03x6 {D LA G LB S VDDA}}
     {xmp6 p_03x6 {D LB G LA S VDDA}}
+    {xmp7 p_2x04 {D SETN S VDDA}}
+    {xmp8 p_2x04 {D SETP S VDDA}}
 } VDDA $y]
+gate_up xmp7 p_2x04 LB -1.4
+gate_up xmp8 p_2x04 SETN -0.6
 
 # M2, twenty units between two dummies in one well, with the well tap on VCM below them.
 # The unit has gate contacts at both ends, too close for a drop past them, so sources join on
@@ -287,8 +312,8 @@ set y [row {
     {xinv inv {A SETTLE Y SETTLEB VDD VDDD} 2}
     {xmn5 n_2x045 {D LA G SETTLE S VSS} 4}
     {xmn6 n_2x045 {D LB G SETTLEB S VSS}}
-    {xms2 n_1x4 {D VG G LB S SD}}
-    {xms1 n_4x2 {D SD G VBN S VSS}}
+    {xmn7 n_1x045 {D SETN G LB S VSS}}
+    {xmn8 n_1x045 {D SETP G SETN S VSS}}
     {xmb5 n_1x40 {D VBNC G VBNC S VSS}}
     {xma3 n_4x2 {D ATAIL G VBN S VSS}}
     {xma7 n_4x2 {D SA G VBN S VSS}}
@@ -303,7 +328,7 @@ set y [row {
 } "" [expr {$y - 2.0}]]
 
 # spines and port labels
-set ports {VDDA VDDD VSS IR VCM SETTLE VG S2 SA VBN VBP VBNC VBPC}
+set ports {VDDA VDDD VSS IR VCM SETTLE VG S2 SA VBN VBP VBNC VBPC SETN SETP}
 foreach net $spines {
     set x [spine_x $net]
     set ys $spine_y($net)

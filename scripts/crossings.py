@@ -22,7 +22,7 @@ CROSSINGS = [
 
 # bench and the figures that go into the table
 FIGURES = {
-    "bias_op": ["rir_mv", "copy_err_pct", "junction_pct", "hp_hz"],
+    "bias_op": ["rir_mv", "copy_err_pct", "formula_pct", "hp_hz"],
     "amp_ac": ["gain_db", "hp_hz", "lp_hz", "delta_mv"],
     "amp_noise": ["vn_uv"],
     "amp_stb": ["pm_deg"],
