@@ -50,7 +50,9 @@ xtop vdda vddd 0 ir i1 vcm settle clk rst_n in1 in2 in3 in4 aout sync rf_top
 rsample aout samp 100
 csample samp 0 10p
 
-.tran 5n {tstop} 0 20n
+* A 10 ns step limit keeps the transistor-level sequencer converging at clock edges, where a
+* 20 ns limit stopped at ff_hot with a timestep too small.
+.tran 5n {tstop} 0 10n
 .nodeset v(xtop.out1)=2.4 v(xtop.out2)=2.4 v(xtop.out3)=2.4 v(xtop.out4)=2.4
 .nodeset v(xtop.xamp1.inn)=2.4 v(xtop.xamp2.inn)=2.4 v(xtop.xamp3.inn)=2.4 v(xtop.xamp4.inn)=2.4
 * inner nodes of each M1, which the operating point otherwise loses at 0 C

@@ -2,12 +2,12 @@ Design review
 =============
 
 The plan was reviewed before design by reviewers who had no part in it, and a second set of
-cases was raised later against the plan and the specification. Each finding below gives its
-failing case, its severity, the fix taken and the run that shows it, with its state on the
-first schematic. Every figure is from a schematic simulation at the typical corner (tt,
-3.3 V, 37 C) of the bench named, run with ``signoff sim signoff/rombo_front.toml BENCH
---corner tt``, unless a corner is named. No corner sweep, mismatch run or layout is part of
-this state.
+cases was raised later against the plan and the specification. The first table gives each
+finding's failing case, its severity, the fix taken and the run that shows it, with its state
+on the first schematic; its figures are from schematic simulations at the typical corner (tt,
+3.3 V, 37 C) of the first circuit. The first whole circuit was then reviewed in turn, and the
+second table gives those findings (R1 to R6) and the ones met while mending them, with their
+state on the present circuit.
 
 Findings
 --------
@@ -117,10 +117,114 @@ Findings
      - signoff/pending
      - not built yet: listed as pending until the channel is drawn.
 
+Review of the first circuit
+---------------------------
+
+Figures marked extracted come from ``signoff run signoff/rombo_front.toml``, which simulates
+rf_amp and rf_bias from their extracted layouts and the other blocks from their netlists, at
+tt, ss_cold and ff_hot. Figures marked schematic come from ``signoff sim`` with
+``--schematic``. The crossings are in doc/crossings.rst.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 20 16
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - R1
+     - The 2/2 um IR copy into N had a mismatch sigma near 7.6 % at ss_cold, about 0.19 in
+       ln(f_HP), and one sample of 16 fell to 0.092 Hz.
+     - serious
+     - Reference diode and both copies 2/40 um (gm/ID 4.3/V, 80 um2), cascoded. VBN now comes
+       from a VBP copy.
+     - hp_sensitivity under 16 mismatch samples, row ir_copy_mismatch; hp_corner_mismatch
+     - fixed: copy sigma 0.35 % (extracted, tt). Sigma in ln(f_HP) at tt, extracted: IR copy
+       0.007, R 0.011, A's offset 0.057 (1.5 mV), OTA offset 0.012, M1 against M2 0.022,
+       total 0.070. Lowest mismatch sample 0.138 Hz (ss_cold, 0 C).
+   * - R2
+     - M1 (one 1/40 um device) and M2 (1/2 um units) had two geometries, so the loop did not
+       cancel M1's own threshold.
+     - serious
+     - M1 is twenty 1/2 um units in series, M2 twenty in parallel, from one generator call.
+       The common well moved from S2 to VCM (N1).
+     - amp_ac at every corner and crossing; the drawn arrays
+     - fixed: at 0 C with wcs passives ff and ss MOS give the same corner (0.176 Hz on the
+       first schematic of this change), so the MOS corner has left the corner.
+   * - R3
+     - rhigh's sheet corner, not the MOS corner, sets the ends of the corner, which sat low.
+     - serious
+     - R re-centred to 100 kohm as two 1/34.5 um segments, so the crossings' nominal ends sit
+       geometrically around 0.316 Hz.
+     - make crossings, doc/crossings.rst; mismatch at the two extreme crossings
+     - fixed on the schematic (0.162 to 0.616 Hz over ff with wcs and ss with bcs, 0 to 50 C).
+       Extracted sign-off corners span 0.160 to 0.613 Hz.
+   * - R4
+     - A channel started from zero supplies sat hundreds of millivolts off its operating
+       point for seconds.
+     - serious
+     - SETTLE (1.2 V, level-shifted in rf_bias) closes a 0.73/0.4 um PMOS switch across C3,
+       with a 0.3/0.4 um dummy on INN, both in M1's well. A first design that pulled VG down
+       failed (N2).
+     - chan_start, a row of the project's own at every corner and 0, 37 and 50 C; overload
+     - still open and listed: the channel is at its operating point while SETTLE is held, but
+       the release leaves 2.3 to 4.7 mV across M1 on the extracted channel (0.14 to 0.94 mV
+       on the schematic), which M1 then removes with its own 0.3 to 1 s time constant.
+   * - R5
+     - MIM plates over 30 um could not be drawn as netlisted.
+     - serious
+     - C1 is thirty 29.76 um plates, CL three 30 um plates, A's Miller capacitor two 25.8 um
+       plates, the buffer's three 29.76 um plates.
+     - LVS of the drawn core; amp_ac and buf_stb
+     - fixed: LVS matches, gain 45.86 dB extracted, buffer margin 79.6 degrees at tt.
+   * - R6
+     - frontend_tran stopped with a timestep too small at a clock edge at sf, 3.0 V, 0 C.
+     - moderate
+     - The cause is the transistor-level sequencer at clock edges: with the selects driven by
+       pulse sources the same run completes, and with a 1 ns step it completes too, in 22 min
+       to the failing point. Maximum steps of 5 ns, maxord 2, itl4 100, trapezoidal
+       integration, gmin 1e-12, a supply impedance on VDDD and a clock-node capacitor did not
+       help.
+     - frontend_tran at every crossing (make crossings)
+     - still open: see doc/crossings.rst for the crossings where it stops.
+   * - N1
+     - With the common well on S2, the nineteen inner diffusions of the series M1 leaked 3.3 fA
+       at tt (27 % of IF0) and 11.8 fA at ff_hot (57 %).
+     - serious
+     - Common well on VCM, where M1's diffusions carry no bias.
+     - bias_op (formula_pct, delta_mv); amp_ac delta_mv
+     - fixed: chain leakage 0.0003 fA at tt and 0.017 fA at ff_hot in design runs on the
+       schematic; corner within 0.2 % of the formula at tt (bias_op, schematic).
+   * - N2
+     - Fast settle by pulling VG down left 9 to 20 mV across M1 on release, because M1's gate
+       overlap couples VG's 0.45 V return into the chain.
+     - serious
+     - Replaced by the switch across C3.
+     - chan_start
+     - replaced (see R4).
+   * - N3
+     - Device probes by name fail on extracted netlists.
+     - moderate
+     - Benches read node voltages and bench ammeters only (A's output current into S2 gives
+       the IR copy).
+     - bias_op, hp_sensitivity, amp_noise on the extracted core
+     - fixed.
+   * - N4
+     - frontend_tran at ff_hot stopped with a timestep too small at a clock edge, on the level
+       shifter of channel 1, once the core was extracted.
+     - serious
+     - See R6.
+     - frontend_tran
+     - see signoff/pending.
+
 Headroom at typical
 -------------------
 
-From the operating points of amp_ac, buf_step and follow_dc at tt.
+From the operating points of amp_ac, buf_step and follow_dc at tt on the first circuit. The
+present circuit keeps every one of these devices and its bias.
 
 .. list-table::
    :header-rows: 1
@@ -179,6 +283,11 @@ From the operating points of amp_ac, buf_step and follow_dc at tt.
 
 Budgets against simulation
 --------------------------
+
+On the first circuit, at tt. The present circuit's IR copy is judged on mismatch instead (0.35 %
+sigma, extracted), its corner lies within 0.2 % of the formula at tt (bias_op, schematic), so
+no leakage into M1 shows, its noise is 4.39 uV at tt (extracted) and its bias loop and mirrors
+draw 0.5 uA more for the VBN line.
 
 .. list-table::
    :header-rows: 1

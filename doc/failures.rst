@@ -151,3 +151,44 @@ Layout rule failures
 Untied substrate in LVS
    The guard rings and mirror sources of rf_amp met on Metal1 but not the VSS label, so LVS
    saw two grounds. XMN2's source bus now runs to the VSS trunk.
+
+Fast settle
+-----------
+
+Settle by the gate line left a step
+   The first fast-settle path pulled 1 uA out of VG, so that every M1 conducted about 10^4
+   times harder. On release M2 returned VG by 0.41 to 0.48 V within microseconds, and M1's gate
+   overlap coupled about 3 fC into INN, which left OUT 9 to 20 mV below INN (chan_start,
+   schematic, every corner). A slower return cannot help, because M1 conducts exponentially
+   less as VG nears its final value. SETTLE now closes a PMOS switch across C3 instead.
+
+Release step of the switch across C3
+   With a 0.6/0.4 um switch and a 0.3/0.4 um dummy, the release left +0.98 mV at tt and +1.72 mV
+   at ss_cold (chan_start, schematic); a 0.9 um switch left -1.83 mV at tt. A 0.73 um switch
+   centres the step between -0.93 and +0.94 mV over the three corners at 0, 37 and 50 C on
+   the schematic. The extracted channel adds about +3 mV (2.26 to 4.67 mV), so the row
+   chan_start is still missed after these three attempts and stays listed with its best
+   figure, 2.26 mV at ss_cold and 50 C.
+
+Timestep too small in the settle benches
+   chan_start and overload stopped with a timestep too small in the level shifter's latch
+   when VDDD rose with VDDA, on node IR during the analog ramp, and where the first M1 units
+   turn on as OUT rises. VDDD and SETTLE now come up ahead of the analog ramp, the benches set
+   trtol=1, and a pacing pulse on a 1 Mohm load holds the step under 0.5 us through the ramp
+   and the step.
+
+Electrode node drift in overload
+   The electrode's 1 Gohm leak left IN free to drift by the default 1 pA current tolerance,
+   which showed as about 19 mV at OUT. overload sets abstol=1e-14, and chan_start and
+   pullback hold IN at VCM.
+
+Whole front end
+---------------
+
+Timestep too small at clock edges with the sequencer as transistors
+   frontend_tran stops with a timestep too small at a clock edge at sf, 3.0 V, 0 C, and after
+   the core was extracted also at ff_hot, on the level shifter of channel 1 or on CLK. With
+   the selects driven by pulse sources the same run passes the failing edge, and with a 1 ns
+   step it completes, so the cause lies in the synthesised sequencer's switching. Maximum
+   steps of 5 ns, maxord=2, itl4=100, trapezoidal integration, gmin=1e-12, a source impedance
+   with decoupling on VDDD and a capacitor on CLK did not help.

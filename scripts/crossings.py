@@ -2,6 +2,7 @@
 """Run each block's shortest bench at the crossings and write doc/crossings.rst."""
 
 import argparse
+import csv
 import re
 import subprocess
 import sys
@@ -34,6 +35,10 @@ FIGURES = {
     "chan_start": ["delta_mv", "release_step_mv"],
     "frontend_tran": ["settle_mv", "slots_ok", "min_step_v"],
 }
+
+# mismatch at the crossings with the lowest and the highest nominal corner
+MISMATCH_CORNERS = "ff_wcs,ss_bcs"
+MISMATCH_ROW = "hp_corner_mismatch"
 
 FIGURE_LINE = re.compile(r"^([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
 
@@ -78,13 +83,29 @@ def collect(out_folder, corner, bench):
     return runs
 
 
+def mismatch_extremes(values_csv, row):
+    """{corner temp: (least, greatest, samples)} of one row's sampled values in signoff's values.csv."""
+    groups = {}
+    with open(values_csv, newline="") as handle:
+        for record in csv.DictReader(handle):
+            if record["row"] != row:
+                continue
+            where = record["where"].split(" sample ")
+            if len(where) != 2:
+                continue
+            groups.setdefault(where[0], []).append(float(record["value"]))
+    if not groups:
+        raise ValueError(f"{values_csv} holds no sampled value of {row}")
+    return {where: (min(values), max(values), len(values)) for where, values in groups.items()}
+
+
 def format_value(value):
     if value is None:
         return "not printed"
     return f"{value:.4g}"
 
 
-def write_report(results, commands, path):
+def write_report(results, mismatch, commands, path):
     lines = [
         "Crossings",
         "=========",
@@ -120,6 +141,17 @@ def write_report(results, commands, path):
                 lines.append(f"   * - {where}")
                 lines += [f"     - {format_value(figures.get(name))}" for name in names]
         lines.append("")
+    lines += ["Mismatch at the extreme crossings", "---------------------------------", "",
+              f"Row {MISMATCH_ROW}, 16 samples with fixed seeds, at the crossings with the lowest and",
+              "the highest nominal corner.", "",
+              ".. list-table::", "   :header-rows: 1", "",
+              "   * - Run", "     - Least (Hz)", "     - Greatest (Hz)", "     - Samples"]
+    if isinstance(mismatch, str):
+        lines += ["   * - all", f"     - failed: {mismatch}", "     -", "     -"]
+    else:
+        for where, (least, greatest, count) in sorted(mismatch.items()):
+            lines += [f"   * - {where}", f"     - {least:.4g}", f"     - {greatest:.4g}", f"     - {count}"]
+    lines.append("")
     lines += ["Commands", "--------", "", ".. code-block:: sh", ""]
     lines += [f"   {command}" for command in commands]
     lines.append("")
@@ -157,7 +189,21 @@ def main():
             failed = True
             print(f"crossings: signoff sim failed at {corner}, see {log}", file=sys.stderr)
 
-    write_report(results, commands, ROOT / args.report)
+    mismatch_out = ROOT / args.out / "mismatch"
+    command = ["signoff", "sim", CONFIG, "amp_ac", "--corner", MISMATCH_CORNERS,
+               "--out", str(mismatch_out.relative_to(ROOT)), "-j", args.jobs]
+    commands.append(" ".join(command))
+    with (ROOT / args.out / "mismatch.log").open("w") as handle:
+        status = subprocess.run(command, cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT).returncode
+    try:
+        mismatch = mismatch_extremes(mismatch_out / "spec" / "values.csv", MISMATCH_ROW)
+    except (FileNotFoundError, ValueError) as error:
+        mismatch = str(error)
+        failed = True
+    if status != 0:
+        failed = True
+
+    write_report(results, mismatch, commands, ROOT / args.report)
     return 1 if failed else 0
 
 

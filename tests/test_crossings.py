@@ -36,3 +36,15 @@ def test_missing_bench_or_foreign_folder_fails():
         crossings.collect(CASES, "ff_wcs", "amp_ac")
     with pytest.raises(ValueError):
         crossings.collect(CASES, "ss_bcs", "bias_op")
+
+
+def test_mismatch_extremes_by_run_in_both_orders():
+    extremes = crossings.mismatch_extremes(CASES / "values.csv", "hp_corner_mismatch")
+    assert extremes == {"ff_wcs temp=0": (0.12, 0.19, 3), "ss_bcs temp=50": (0.55, 0.70, 2)}
+
+
+def test_mismatch_extremes_fail_without_samples(tmp_path):
+    with pytest.raises(ValueError):
+        crossings.mismatch_extremes(CASES / "values.csv", "gain")
+    with pytest.raises(FileNotFoundError):
+        crossings.mismatch_extremes(tmp_path / "values.csv", "hp_corner_mismatch")

@@ -4,53 +4,82 @@ Rombo-front is a four-channel multiplexed neural recording front end on IHP SG13
 channel amplifies one electrode by 200 (46 dB) in a capacitive-feedback folded-cascode OTA
 whose high-pass corner is set by a pseudo-resistor M1. A shared bias loop holds the gate of
 every M1 at a voltage that cancels the threshold, so the corner stays between 0.1 Hz and 1 Hz
-over process and temperature without trim. Source followers and row switches put one channel
-at a time on a column line, and a unity-gain buffer drives the ADC's 10 pF sample capacitor.
-A sequencer of sg13g2_stdcell logic scans the channels at the 565 kHz sample clock and marks
-each frame with a sync pulse. The analog runs on sg13_hv MOS at 3.0 to 3.6 V, the logic at
-1.2 V.
+over process, temperature and mismatch without trim. M1 is twenty units in series of the very
+unit that M2, the loop's diode, repeats twenty times in parallel, and both sit in n-wells on
+VCM. A SETTLE input closes a switch across each channel's feedback capacitor, which puts every
+channel at its operating point within a millisecond at power-up and after an overload. Source
+followers and row switches put one channel at a time on a column line, and a unity-gain buffer
+drives the ADC's 10 pF sample capacitor. A sequencer of sg13g2_stdcell logic scans the
+channels at the 565 kHz sample clock and marks each frame with a sync pulse. The analog runs
+on sg13_hv MOS at 3.0 to 3.6 V, the logic at 1.2 V. One channel (rf_amp) and the bias loop
+(rf_bias) are drawn in Magic from the kit's device generators.
 
 ```
              VDDA 3.3 V                                   VDDD 1.2 V
 IR (0.5 uA) ─►┌──────────┐ VG, S2, VBN, VBP, VBNC, VBPC  CLK ─►┌────────┐ SYNC ─►
-I1 (30 pA)  ─►│ rf_bias  ├──────────┬──────────┐    RST_N ─►│ rf_seq │
-VCM (2.4 V) ─►└──────────┘          │          │           └───┬────┘
-                                    ▼          ▼               │ SEL1..4
-IN1 ─electrode─►┌────────┐ OUT1 ┌──────────┐   :               ▼
+I1 (30 pA)  ─►│ rf_bias  ├─────────┬──────────┐    RST_N ─►│ rf_seq │
+VCM (2.4 V) ─►│          │ SETN,   │          │            └───┬────┘
+SETTLE      ─►└──────────┘ SETP    │          │                │ SEL1..4
+                                   ▼          ▼                ▼
+IN1 ─electrode─►┌────────┐ OUT1 ┌──────────┐   :
                 │ rf_amp ├─────►│rf_follow ├───┼──── COL ───┌────────┐ AOUT
                 └────────┘      └──────────┘   :            │ rf_buf ├────► 10 pF
 IN2..IN4 ─────► three more channels, the same ─┘            └────────┘
 ```
 
-## Results at typical
+## Pins
 
-Schematic simulations at tt (3.3 V, 1.2 V, 37 C) from `signoff run signoff/rombo_front.toml`
-(the bench named beside each figure). No layout is drawn yet, so no figure comes from an
-extracted netlist, and the model is not built yet.
+| Pin | Direction | Level | Use |
+|---|---|---|---|
+| VDDA | supply | 3.0 to 3.6 V | analog, sg13_hv MOS |
+| VDDD | supply | 1.08 to 1.32 V | logic and level-shifter inputs |
+| VSS | ground | 0 V | one ground for both supplies |
+| IN1..IN4 | input | AC | recording electrodes, coupled by C1 |
+| VCM | input | 2.4 V | reference electrode, OTA common mode and the n-well of M1 and M2 |
+| IR | input | 0.5 uA PTAT | into the bias loop's reference diode |
+| I1 | input | 30 pA PTAT | drawn from the gate line of M1 and M2 |
+| SETTLE | input | 1.2 V logic | high closes the switch across C3 in every channel |
+| CLK, RST_N | input | 1.2 V logic | 565 kHz sample clock, reset active low |
+| SYNC | output | 1.2 V logic | high for one clock period after channel 4 |
+| AOUT | output | 1.2 to 2.6 V | multiplexed output into a 10 pF sample capacitor |
 
-| Row | Limit | Typical | Bench | Source |
-|---|---|---|---|---|
-| Midband gain | 45 to 47 dB | 45.77 dB | amp_ac | schematic |
-| High-pass corner (0 / 37 / 50 C) | 0.1 to 1 Hz | 0.235 / 0.288 / 0.301 Hz | amp_ac | schematic |
-| Low-pass corner | at least 7.5 kHz | 9.63 kHz | amp_ac | schematic |
-| Input-referred noise, 1 Hz to 10 kHz (estimate from .noise) | at most 6 uV | 4.31 uV | amp_noise | schematic |
-| Output error 1.5 us after a channel switch | at most 0.5 mV | 0.0025 mV | frontend_tran | schematic |
-| Slots carrying their own channel, two frames | 8 | 8 | frontend_tran | schematic |
-| Smallest step between adjacent channels at AOUT | at least 1 V | 1.115 V | frontend_tran | schematic |
-| Supply power, both supplies | at most 1.3 mW | 0.505 mW | frontend_tran | schematic |
-| Channel loop phase margin | at least 60 deg | 91.2 deg | amp_stb | schematic |
-| Bias loop phase margin | at least 60 deg | 74.2 deg | bias_stb | schematic |
-| Buffer phase margin into 10 pF | at least 60 deg | 79.6 deg | buf_stb | schematic |
-| Bias start-up, M1 gate within 1 mV | at most 100 ms | 2.60 ms | bias_start | schematic |
-| Model gain against the transistors | at most 0.3 dB | not built | model | |
-| Sequencer bench, reset test, slack, routing | | not built | seq_bench, seq_reset, seq_flow | |
-| Noise, stretch | at most 4 uV | 4.31 uV, missed | amp_noise | schematic |
+## Results
 
-The same run covers ss_cold (3.0 V, 0 C) and ff_hot (3.6 V, 50 C). Every row above is met
-there too on the schematic, except the high-pass corner over 16 mismatch samples, whose lowest
-sample is 0.092 Hz at ss_cold and 0 C. That row and every part not built yet are listed in
-signoff/pending. The plot below is AOUT's sample capacitor over the two measured frames of
-frontend_tran at tt.
+Figures at tt (3.3 V, 1.2 V, 37 C) and their worst over tt, ss_cold (3.0 V, 0 C, wcs
+passives) and ff_hot (3.6 V, 50 C, bcs passives). The extracted columns come from
+`signoff run signoff/rombo_front.toml`, which simulates rf_amp and rf_bias from their
+extracted layouts (capacitance only) and rf_follow, rf_buf and rf_seq from their netlists; the
+schematic column from `signoff sim signoff/rombo_front.toml BENCH --corner tt --schematic`.
+The drawn core's own row comes from `signoff run signoff/rombo_front_core.toml`. The model is
+not built yet.
+
+| Row | Limit | Schematic, tt | Extracted, tt | Extracted, worst corner | Bench |
+|---|---|---|---|---|---|
+| Midband gain | 45 to 47 dB | 45.91 dB | 45.86 dB | 45.84 dB (ss_cold) | amp_ac |
+| Midband gain, drawn core alone | 45 to 47 dB | | 45.86 dB | 45.84 dB (ss_cold) | amp_ac, core configuration |
+| High-pass corner, 0 / 37 / 50 C | 0.1 to 1 Hz | 0.344 Hz at 37 C | 0.299 / 0.346 / 0.332 Hz | 0.160 Hz (ss_cold, 0 C), 0.613 Hz (ff_hot, 37 C) | amp_ac |
+| High-pass corner, 16 mismatch samples at 0 and 50 C | 0.1 to 1 Hz | | | 0.138 Hz (ss_cold, 0 C), 0.691 Hz (ff_hot, 50 C) | amp_ac |
+| Low-pass corner | at least 7.5 kHz | 10.17 kHz | 10.00 kHz | 8.98 kHz (ss_cold) | amp_ac |
+| Input-referred noise, 1 Hz to 10 kHz (estimate from .noise) | at most 6 uV | 4.33 uV | 4.39 uV | 4.42 uV (ff_hot) | amp_noise |
+| Output error 1.5 us after a channel switch | at most 0.5 mV | | 0.0056 mV | 0.017 mV (ss_cold); ff_hot listed in signoff/pending | frontend_tran |
+| Slots carrying their own channel, two frames | 8 | | 8 | 8 (ss_cold); ff_hot listed | frontend_tran |
+| Smallest step between adjacent channels at AOUT | at least 1 V | | 1.106 V | 1.104 V (ss_cold) | frontend_tran |
+| Supply power, both supplies | at most 1.3 mW | | 0.507 mW | | frontend_tran |
+| Channel loop phase margin | at least 60 deg | 91.3 deg | 91.4 deg | 91.4 deg | amp_stb |
+| Bias loop phase margin | at least 60 deg | 75.6 deg | 72.2 deg | 65.5 deg (ff_hot) | bias_stb |
+| Buffer phase margin into 10 pF | at least 60 deg | 79.6 deg | 79.6 deg | 70.7 deg (ff_hot) | buf_stb |
+| Bias start-up, M1 gate within 1 mV | at most 100 ms | 2.52 ms | 2.71 ms | 2.73 ms (ff_hot) | bias_start |
+| Offset across M1 20 ms after SETTLE is released | at most 1 mV | 0.24 mV | 3.32 mV, missed | 4.67 mV (ff_hot, 0 C), missed | chan_start |
+| Sigma of the IR copy into N, 16 samples | at most 1.5 % | | 0.35 % | | hp_sensitivity |
+| Model gain against the transistors | at most 0.3 dB | not built | | | model |
+| Sequencer bench, reset test, slack, routing | | not built | | | seq_bench, seq_reset, seq_flow |
+| Noise, stretch | at most 4 uV | 4.33 uV, missed | 4.39 uV, missed | 4.42 uV, missed | amp_noise |
+| High-pass corner within a ratio of 3, stretch | 0.183 to 0.548 Hz | | | 0.160 to 0.613 Hz, missed | amp_ac |
+
+The offset left by the release of SETTLE and every part not built yet are listed in
+signoff/pending, with their reasons. The crossings of MOS, passive, supply and temperature
+corners that the sign-off corners leave out are in doc/crossings.rst, from `make crossings`.
+The plot below is AOUT's sample capacitor over the two measured frames of frontend_tran at tt.
 
 ![AOUT over two frames](doc/aout_frame.png)
 
@@ -60,41 +89,53 @@ On a fresh machine with the tools below, from the repository's root:
 
 | Command | What it does |
 |---|---|
-| `make frontend` | the main job: builds the sequencer netlist, runs the whole front end at typical (frontend_tran) and writes doc/aout_frame.png |
-| `make test` | builds, then runs the tests of the measurement and netlist code |
+| `make frontend` | the main job: builds the sequencer netlist and the drawn core, runs the whole front end at typical (frontend_tran) and writes doc/aout_frame.png |
+| `make test` | builds, then runs the tests of the measurement, netlist and report code |
 | `make bench BENCH=amp_ac CORNER=ss_cold` | one bench at one corner |
+| `make layout` | writes build/layout/rf_amp.gds and rf_bias.gds from the Magic scripts |
 | `make signoff` | `signoff run` on the whole configuration |
+| `make crossings` | the shortest bench of each block at the crossings, outside CI; writes doc/crossings.rst |
 
-The project needs ngspice 45, Yosys with read_slang, the IHP SG13G2 kit under `$PDK_ROOT`
-(`ihp-sg13g2`), Python 3 with the packages in requirements.txt, and the `signoff` command,
-which runs every bench at every corner and holds each figure to its limit. Only its last line
-SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is listed in
-signoff/pending.
+The project needs ngspice 45, Magic and KLayout, Yosys with read_slang, the IHP SG13G2 kit
+under `$PDK_ROOT` (`ihp-sg13g2`), Python 3 with the packages in requirements.txt, and the
+`signoff` command, which runs every bench at every corner, checks the drawn core's DRC and LVS
+and holds each figure to its limit. Only its last line SIGNOFF PASS is signed off; SIGNOFF OPEN
+means that every failing item is listed in signoff/pending.
 
 ## Contents
 
 | Path | Contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block: rf_bias, rf_amp, rf_follow, rf_buf, and rf_top above them |
+| layout/ | Magic Tcl scripts that draw rf_amp and rf_bias from the kit's device generators |
 | rtl/ | rf_seq.sv, the scan sequencer |
-| scripts/ | synthesis of rf_seq to the kit's stdcells and its conversion to a SPICE netlist |
+| scripts/ | synthesis of rf_seq, its conversion to a SPICE netlist, and the crossings run |
 | benches/ | ngspice testbenches, one a figure group |
 | rombo/ | measurement code for frontend_tran and its plot |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | tests, their cases and the planted fault |
-| doc/ | design review, design failures and plots |
+| signoff/ | the two sign-off configurations (rombo_front, kind models, and rombo_front_core, kind analog), the locked limits and the pending list |
+| crossings/ | the configuration of the crossing corners, which includes the sign-off configuration |
+| tests/ | tests, their cases and the planted faults |
+| doc/ | design review, design failures, crossings, plots and pictures of the layouts |
 
 ## Design notes
 
 The bias loop, the channel and the column are described in doc/design_review.rst against the
-review of the plan, with the headroom of each device and each budget line at typical. Choices
-that differ from the plan are listed in doc/failures.rst with their cause. Three of them change
-the block interfaces:
+reviews of the plan and of the first circuit. Choices that differ from the plan are listed in
+doc/failures.rst with their cause. These change the block interfaces:
 
-- The sequencer keeps channel 1 selected through reset, so the column is never undriven. The
-  first clock edge after reset keeps channel 1 and starts the count.
+- M1 and M2 share one n-well potential, VCM, rather than S2. The common-bulk law only needs a
+  shared well, and on VCM the inner diffusions of the series M1 carry no bias and no leakage.
+- The loops are broken between two ports that the level above joins: OUT and FB of rf_amp,
+  SA and S2 of rf_bias. The loop-gain benches inject the Tian probe there.
+- I1 is drawn from the gate line itself, so rf_bias has a VG port and no I1 port.
+- rf_bias level-shifts SETTLE and drives SETN and SETP into every channel, where SETN closes
+  the switch across C3 and SETP drives its charge-cancelling dummy.
+- The sequencer keeps channel 1 selected through reset, so the column is never undriven.
 - rf_buf mirrors a local 4 uA diode fed from VBP, and rf_follow's column source mirrors a local
   diode fed from VBN, because large-swing drains on the shared 0.5 uA bias lines kicked them
-  for about a microsecond. rf_buf leaves VBN unconnected and rf_follow leaves VBP unconnected.
-- rf_bias, rf_amp and rf_buf each hold a zero-volt source in their feedback path. It is a wire
-  in every analysis but the loop-gain benches, which drive it to inject the Tian probe.
+  for about a microsecond.
+
+| Drawn cell | Size | Picture |
+|---|---|---|
+| rf_amp | 192.2 x 295.4 um | doc/rf_amp_layout.png |
+| rf_bias | 168.2 x 137.9 um | doc/rf_bias_layout.png |
