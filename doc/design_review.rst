@@ -220,6 +220,58 @@ tt, ss_cold and ff_hot. Figures marked schematic come from ``signoff sim`` with
      - frontend_tran
      - see signoff/pending.
 
+Extracted wiring against the estimates
+--------------------------------------
+
+Wiring capacitance of the drawn cells from ``signoff extract signoff/rombo_front_core.toml``
+(capacitance only), summed over every wiring capacitor on the net, against the wire
+estimates that the schematics carried before the cells were drawn. Device capacitances are
+not included.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell and net
+     - Estimate (fF)
+     - Extracted, total (fF)
+     - Extracted, to VSS (fF)
+   * - rf_amp IN
+     - none
+     - 132.8
+     - 37.0
+   * - rf_amp INN
+     - 15
+     - 622.4
+     - 438.9
+   * - rf_amp OUT
+     - 30
+     - 30.2
+     - 20.9
+   * - rf_amp FB
+     - none
+     - 8.9
+     - 2.2
+   * - rf_amp VG
+     - 20
+     - 24.4
+     - 7.6
+   * - rf_bias VG
+     - 30
+     - 40.3
+     - 7.5
+   * - rf_bias S2
+     - 50
+     - 36.0
+     - 7.5
+   * - rf_bias N
+     - 10
+     - 44.6
+     - 25.1
+
+INN carries 40 times its estimate, mostly the Metal5 bottom plates of C1 over the substrate.
+It is 1.5 % of C1, costs 0.05 dB of gain and adds about 1.5 % to the input-referred noise
+(4.33 uV on the schematic, 4.39 uV extracted, tt).
+
 Headroom at typical
 -------------------
 

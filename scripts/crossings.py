@@ -160,7 +160,7 @@ def write_report(results, mismatch, commands, path):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--jobs", default="4")
+    parser.add_argument("--jobs", default="2", help="cores for each of the seven runs")
     parser.add_argument("--out", default="build/crossings")
     parser.add_argument("--report", default="doc/crossings.rst")
     args = parser.parse_args()
@@ -168,39 +168,43 @@ def main():
     results = {}
     commands = []
     failed = False
+    runs = []
+    (ROOT / args.out).mkdir(parents=True, exist_ok=True)
+
+    # every corner and the mismatch run start together, each on its own cores
     for corner, temps, _about in CROSSINGS:
         out_folder = ROOT / args.out / corner
         command = ["signoff", "sim", CONFIG, *FIGURES, "--corner", corner, "--samples", "0",
                    "--out", str(out_folder.relative_to(ROOT)), "-j", args.jobs]
         if temps:
             command += ["--at", f"temp={temps}"]
+        runs.append((corner, command))
+    mismatch_out = ROOT / args.out / "mismatch"
+    runs.append(("mismatch", ["signoff", "sim", CONFIG, "amp_ac", "--corner", MISMATCH_CORNERS,
+                              "--out", str(mismatch_out.relative_to(ROOT)), "-j", args.jobs]))
+
+    processes = []
+    for name, command in runs:
         commands.append(" ".join(command))
-        log = ROOT / args.out / f"{corner}.log"
-        log.parent.mkdir(parents=True, exist_ok=True)
-        with log.open("w") as handle:
-            status = subprocess.run(command, cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT).returncode
+        handle = (ROOT / args.out / f"{name}.log").open("w")
+        processes.append((name, subprocess.Popen(command, cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT), handle))
+    for name, process, handle in processes:
+        if process.wait() != 0:
+            failed = True
+            print(f"crossings: signoff sim failed for {name}, see {args.out}/{name}.log", file=sys.stderr)
+        handle.close()
+
+    for corner, _temps, _about in CROSSINGS:
         for bench in FIGURES:
             try:
-                results[(corner, bench)] = collect(out_folder, corner, bench)
+                results[(corner, bench)] = collect(ROOT / args.out / corner, corner, bench)
             except (FileNotFoundError, ValueError) as error:
                 results[(corner, bench)] = str(error)
                 failed = True
-        if status != 0:
-            failed = True
-            print(f"crossings: signoff sim failed at {corner}, see {log}", file=sys.stderr)
-
-    mismatch_out = ROOT / args.out / "mismatch"
-    command = ["signoff", "sim", CONFIG, "amp_ac", "--corner", MISMATCH_CORNERS,
-               "--out", str(mismatch_out.relative_to(ROOT)), "-j", args.jobs]
-    commands.append(" ".join(command))
-    with (ROOT / args.out / "mismatch.log").open("w") as handle:
-        status = subprocess.run(command, cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT).returncode
     try:
         mismatch = mismatch_extremes(mismatch_out / "spec" / "values.csv", MISMATCH_ROW)
     except (FileNotFoundError, ValueError) as error:
         mismatch = str(error)
-        failed = True
-    if status != 0:
         failed = True
 
     write_report(results, mismatch, commands, ROOT / args.report)
