@@ -160,8 +160,9 @@ tt, ss_cold and ff_hot. Figures marked schematic come from ``signoff sim`` with
      - R re-centred to 100 kohm as two 1/34.5 um segments, so the crossings' nominal ends sit
        geometrically around 0.316 Hz.
      - make crossings, doc/crossings.rst; mismatch at the two extreme crossings
-     - fixed on the schematic (0.162 to 0.616 Hz over ff with wcs and ss with bcs, 0 to 50 C).
-       Extracted sign-off corners span 0.160 to 0.613 Hz.
+     - fixed: the extracted crossings span 0.159 Hz (sf, wcs, 0 C) to 0.613 Hz (ff, bcs,
+       3.0 V, 37 C) nominal, and 16 samples at the extreme crossings 0.144 to 0.686 Hz. The
+       sign-off corners span 0.160 to 0.613 Hz.
    * - R4
      - A channel started from zero supplies sat hundreds of millivolts off its operating
        point for seconds.
@@ -189,7 +190,9 @@ tt, ss_cold and ff_hot. Figures marked schematic come from ``signoff sim`` with
        integration, gmin 1e-12, a supply impedance on VDDD and a clock-node capacitor did not
        help.
      - frontend_tran at every crossing (make crossings)
-     - still open: see doc/crossings.rst for the crossings where it stops.
+     - still open: with a 10 ns step limit frontend_tran completes at the sign-off corners and
+       at every crossing but sf_cold, where it stops at 216 us; seq_spice stops at ff with bcs
+       passives and 3.0 V (Crossings).
    * - N1
      - With the common well on S2, the nineteen inner diffusions of the series M1 leaked 3.3 fA
        at tt (27 % of IF0) and 11.8 fA at ff_hot (57 %).
@@ -216,9 +219,10 @@ tt, ss_cold and ff_hot. Figures marked schematic come from ``signoff sim`` with
      - frontend_tran at ff_hot stopped with a timestep too small at a clock edge, on the level
        shifter of channel 1, once the core was extracted.
      - serious
-     - See R6.
+     - frontend_tran's step limit from 20 to 10 ns, which does not move its figures (settle_mv
+       0.0053 against 0.0056 mV at tt).
      - frontend_tran
-     - see signoff/pending.
+     - worked round at the sign-off corners; the cause is R6's.
 
 Extracted wiring against the estimates
 --------------------------------------

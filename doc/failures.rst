@@ -187,8 +187,20 @@ Whole front end
 
 Timestep too small at clock edges with the sequencer as transistors
    frontend_tran stops with a timestep too small at a clock edge at sf, 3.0 V, 0 C, and after
-   the core was extracted also at ff_hot, on the level shifter of channel 1 or on CLK. With
-   the selects driven by pulse sources the same run passes the failing edge, and with a 1 ns
-   step it completes, so the cause lies in the synthesised sequencer's switching. Maximum
-   steps of 5 ns, maxord=2, itl4=100, trapezoidal integration, gmin=1e-12, a source impedance
-   with decoupling on VDDD and a capacitor on CLK did not help.
+   the core was extracted it stopped at ff_hot too, on the level shifter of channel 1 or on
+   CLK. With the selects driven by pulse sources the same run passes the failing edge, and
+   with a 1 ns step it completes, so the cause lies in the synthesised sequencer's switching.
+   Maximum steps of 5 ns, maxord=2, itl4=100, trapezoidal integration, gmin=1e-12, a source
+   impedance with decoupling on VDDD and a capacitor on CLK did not help at sf. A 10 ns step
+   limit, against 20 ns before, lets the run complete at tt, ss_cold and ff_hot and at every
+   crossing but sf_cold (settle_mv 0.0053 mV against 0.0056 mV with 20 ns at tt), at about twice the
+   run time. sf_cold still stops at 216 us, and seq_spice stops at 11.6 us at ff with bcs
+   passives, 3.0 V and 50 C, so the cause itself is still open.
+
+Corner off the formula at fast MOS and 50 C
+   bias_op on the extracted core puts the corner 20 % under its formula at ff with wcs
+   passives and 50 C, and amp_ac's tenfold gmin step moves it by 3.3 to 3.8 % at ff with wcs
+   passives (Crossings). Magic extracts XSWD, whose drain and source are both INN, with
+   the metal1 area of all of INN (34.4 um2 against 0.1 um2 drawn) as its source junction, so
+   the extracted channel carries a junction on INN that the layout does not have. The
+   extraction cannot be changed here, and the effect is recorded rather than mended.

@@ -40,6 +40,8 @@ FIGURES = {
 MISMATCH_CORNERS = "ff_wcs,ss_bcs"
 MISMATCH_ROW = "hp_corner_mismatch"
 
+FAILURE_LINE = re.compile(r"(timestep too small|simulation\(s\) aborted|^error[: ])", re.IGNORECASE)
+
 FIGURE_LINE = re.compile(r"^([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
 
 
@@ -53,6 +55,14 @@ def read_figures(log_text):
     return figures
 
 
+def run_failure(log_text):
+    """The first line that says the simulation stopped, or None."""
+    for line in log_text.splitlines():
+        if FAILURE_LINE.search(line.strip()):
+            return line.strip()
+    return None
+
+
 def run_folder_label(folder_name, corner):
     """tt_temp_50 -> 'temp=50' under corner tt; the corner's own run -> ''."""
     if folder_name == corner:
@@ -64,7 +74,7 @@ def run_folder_label(folder_name, corner):
 
 
 def collect(out_folder, corner, bench):
-    """{label: figures} for every run of one bench at one corner, from run.log and post.log."""
+    """{label: figures, or the reason it failed} for every run of one bench at one corner."""
     bench_folder = out_folder / "spec" / bench
     if not bench_folder.is_dir():
         raise FileNotFoundError(f"{bench_folder} is missing")
@@ -72,12 +82,21 @@ def collect(out_folder, corner, bench):
     for run in sorted(bench_folder.iterdir()):
         if not run.is_dir():
             continue
+        label = run_folder_label(run.name, corner)
+        run_log = run / "run.log"
+        if not run_log.exists():
+            runs[label] = f"{run_log} is missing"
+            continue
+        failure = run_failure(run_log.read_text(errors="replace"))
+        if failure:
+            runs[label] = failure
+            continue
         figures = {}
         for log in ("run.log", "post.log"):
             path = run / log
             if path.exists():
                 figures.update(read_figures(path.read_text(errors="replace")))
-        runs[run_folder_label(run.name, corner)] = figures
+        runs[label] = figures
     if not runs:
         raise FileNotFoundError(f"{bench_folder} holds no run")
     return runs
@@ -139,7 +158,10 @@ def write_report(results, mismatch, commands, path):
             for label, figures in sorted(entry.items()):
                 where = f"{corner} {label}".strip()
                 lines.append(f"   * - {where}")
-                lines += [f"     - {format_value(figures.get(name))}" for name in names]
+                if isinstance(figures, str):
+                    lines += [f"     - failed: {figures}"] + ["     -"] * (len(names) - 1)
+                else:
+                    lines += [f"     - {format_value(figures.get(name))}" for name in names]
         lines.append("")
     lines += ["Mismatch at the extreme crossings", "---------------------------------", "",
               f"Row {MISMATCH_ROW}, 16 samples with fixed seeds, at the crossings with the lowest and",
@@ -163,10 +185,10 @@ def main():
     parser.add_argument("--jobs", default="2", help="cores for each of the seven runs")
     parser.add_argument("--out", default="build/crossings")
     parser.add_argument("--report", default="doc/crossings.rst")
+    parser.add_argument("--report-only", action="store_true", help="write the document from the last run")
     args = parser.parse_args()
 
     results = {}
-    commands = []
     failed = False
     runs = []
     (ROOT / args.out).mkdir(parents=True, exist_ok=True)
@@ -183,9 +205,9 @@ def main():
     runs.append(("mismatch", ["signoff", "sim", CONFIG, "amp_ac", "--corner", MISMATCH_CORNERS,
                               "--out", str(mismatch_out.relative_to(ROOT)), "-j", args.jobs]))
 
+    commands = [" ".join(command) for _name, command in runs]
     processes = []
-    for name, command in runs:
-        commands.append(" ".join(command))
+    for name, command in ([] if args.report_only else runs):
         handle = (ROOT / args.out / f"{name}.log").open("w")
         processes.append((name, subprocess.Popen(command, cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT), handle))
     for name, process, handle in processes:

@@ -48,3 +48,17 @@ def test_mismatch_extremes_fail_without_samples(tmp_path):
         crossings.mismatch_extremes(CASES / "values.csv", "gain")
     with pytest.raises(FileNotFoundError):
         crossings.mismatch_extremes(tmp_path / "values.csv", "hp_corner_mismatch")
+
+
+def test_a_stopped_run_is_failed_not_read():
+    runs = crossings.collect(CASES, "ff_hot_3v0", "seq_spice")
+    assert runs[""].startswith("doAnalyses: TRAN:  Timestep too small")
+
+
+def test_a_clean_run_has_no_failure():
+    assert crossings.run_failure((CASES / "spec/bias_op/ff_wcs_temp_0/run.log").read_text()) is None
+
+
+def test_an_error_figure_name_is_no_failure():
+    assert crossings.run_failure("error_1v25_mv = -0.086\n") is None
+    assert crossings.run_failure("Error: no such vector\n") == "Error: no such vector"

@@ -6,8 +6,9 @@ whose high-pass corner is set by a pseudo-resistor M1. A shared bias loop holds 
 every M1 at a voltage that cancels the threshold, so the corner stays between 0.1 Hz and 1 Hz
 over process, temperature and mismatch without trim. M1 is twenty units in series of the very
 unit that M2, the loop's diode, repeats twenty times in parallel, and both sit in n-wells on
-VCM. A SETTLE input closes a switch across each channel's feedback capacitor, which puts every
-channel at its operating point within a millisecond at power-up and after an overload. Source
+VCM. A SETTLE input closes a switch across each channel's feedback capacitor, which holds every
+channel at its operating point at power-up and after an overload. Its release leaves 2 to 5 mV
+across M1 on the extracted channel, which M1 then removes over about a second. Source
 followers and row switches put one channel at a time on a column line, and a unity-gain buffer
 drives the ADC's 10 pF sample capacitor. A sequencer of sg13g2_stdcell logic scans the
 channels at the 565 kHz sample clock and marks each frame with a sync pulse. The analog runs
@@ -45,36 +46,37 @@ IN2..IN4 ─────► three more channels, the same ─┘            └�
 
 ## Results
 
-Figures at tt (3.3 V, 1.2 V, 37 C) and their worst over tt, ss_cold (3.0 V, 0 C, wcs
-passives) and ff_hot (3.6 V, 50 C, bcs passives). The extracted columns come from
-`signoff run signoff/rombo_front.toml`, which simulates rf_amp and rf_bias from their
-extracted layouts (capacitance only) and rf_follow, rf_buf and rf_seq from their netlists; the
-schematic column from `signoff sim signoff/rombo_front.toml BENCH --corner tt --schematic`.
-The drawn core's own row comes from `signoff run signoff/rombo_front_core.toml`. The model is
-not built yet.
+Figures at tt (3.3 V, 1.2 V, 37 C), ss_cold (3.0 V, 1.08 V, 0 C, wcs passives) and ff_hot
+(3.6 V, 1.32 V, 50 C, bcs passives). The extracted columns come from `signoff run
+signoff/rombo_front.toml` in .ci/run on a clean clone, which simulates rf_amp and rf_bias from
+their extracted layouts (capacitance only) and rf_follow, rf_buf and rf_seq from their
+netlists. The schematic column comes from `signoff sim signoff/rombo_front.toml BENCH --corner
+tt --schematic`, and chan_start's from the same bench on the schematic at 0, 37 and 50 C. The
+drawn core's own row comes from `signoff run signoff/rombo_front_core.toml`. The model is not
+built yet, so no figure comes from it.
 
-| Row | Limit | Schematic, tt | Extracted, tt | Extracted, worst corner | Bench |
-|---|---|---|---|---|---|
-| Midband gain | 45 to 47 dB | 45.91 dB | 45.86 dB | 45.84 dB (ss_cold) | amp_ac |
-| Midband gain, drawn core alone | 45 to 47 dB | | 45.86 dB | 45.84 dB (ss_cold) | amp_ac, core configuration |
-| High-pass corner, 0 / 37 / 50 C | 0.1 to 1 Hz | 0.344 Hz at 37 C | 0.299 / 0.346 / 0.332 Hz | 0.160 Hz (ss_cold, 0 C), 0.613 Hz (ff_hot, 37 C) | amp_ac |
-| High-pass corner, 16 mismatch samples at 0 and 50 C | 0.1 to 1 Hz | | | 0.138 Hz (ss_cold, 0 C), 0.691 Hz (ff_hot, 50 C) | amp_ac |
-| Low-pass corner | at least 7.5 kHz | 10.17 kHz | 10.00 kHz | 8.98 kHz (ss_cold) | amp_ac |
-| Input-referred noise, 1 Hz to 10 kHz (estimate from .noise) | at most 6 uV | 4.33 uV | 4.39 uV | 4.42 uV (ff_hot) | amp_noise |
-| Output error 1.5 us after a channel switch | at most 0.5 mV | | 0.0056 mV | 0.017 mV (ss_cold); ff_hot listed in signoff/pending | frontend_tran |
-| Slots carrying their own channel, two frames | 8 | | 8 | 8 (ss_cold); ff_hot listed | frontend_tran |
-| Smallest step between adjacent channels at AOUT | at least 1 V | | 1.106 V | 1.104 V (ss_cold) | frontend_tran |
-| Supply power, both supplies | at most 1.3 mW | | 0.507 mW | | frontend_tran |
-| Channel loop phase margin | at least 60 deg | 91.3 deg | 91.4 deg | 91.4 deg | amp_stb |
-| Bias loop phase margin | at least 60 deg | 75.6 deg | 72.2 deg | 65.5 deg (ff_hot) | bias_stb |
-| Buffer phase margin into 10 pF | at least 60 deg | 79.6 deg | 79.6 deg | 70.7 deg (ff_hot) | buf_stb |
-| Bias start-up, M1 gate within 1 mV | at most 100 ms | 2.52 ms | 2.71 ms | 2.73 ms (ff_hot) | bias_start |
-| Offset across M1 20 ms after SETTLE is released | at most 1 mV | 0.24 mV | 3.32 mV, missed | 4.67 mV (ff_hot, 0 C), missed | chan_start |
-| Sigma of the IR copy into N, 16 samples | at most 1.5 % | | 0.35 % | | hp_sensitivity |
-| Model gain against the transistors | at most 0.3 dB | not built | | | model |
-| Sequencer bench, reset test, slack, routing | | not built | | | seq_bench, seq_reset, seq_flow |
-| Noise, stretch | at most 4 uV | 4.33 uV, missed | 4.39 uV, missed | 4.42 uV, missed | amp_noise |
-| High-pass corner within a ratio of 3, stretch | 0.183 to 0.548 Hz | | | 0.160 to 0.613 Hz, missed | amp_ac |
+| Row | Limit | Schematic, tt | Extracted, tt | Extracted, ss_cold | Extracted, ff_hot | Bench |
+|---|---|---|---|---|---|---|
+| Midband gain | 45 to 47 dB | 45.91 dB | 45.86 dB | 45.84 dB | 45.87 dB | amp_ac |
+| Midband gain, drawn core configuration | 45 to 47 dB | | 45.86 dB | 45.84 dB | 45.87 dB | amp_ac |
+| High-pass corner, 0 / 37 / 50 C | 0.1 to 1 Hz | 0.344 Hz at 37 C | 0.299 / 0.346 / 0.332 Hz | 0.160 / 0.190 / 0.179 Hz | 0.552 / 0.613 / 0.606 Hz | amp_ac |
+| High-pass corner, 16 mismatch samples at 0 and 50 C | 0.1 to 1 Hz | | | lowest 0.138 Hz (0 C) | highest 0.691 Hz (50 C) | amp_ac |
+| Low-pass corner | at least 7.5 kHz | 10.17 kHz | 10.00 kHz | 8.98 kHz | 11.24 kHz | amp_ac |
+| Input-referred noise, 1 Hz to 10 kHz (estimate from .noise) | at most 6 uV | 4.33 uV | 4.39 uV | 4.18 uV | 4.42 uV | amp_noise |
+| Output error 1.5 us after a channel switch | at most 0.5 mV | | 0.0053 mV | 0.0064 mV | 0.0040 mV | frontend_tran |
+| Slots carrying their own channel, two frames | 8 | | 8 | 8 | 8 | frontend_tran |
+| Smallest step between adjacent channels at AOUT | at least 1 V | | 1.106 V | 1.104 V | 1.107 V | frontend_tran |
+| Supply power, both supplies | at most 1.3 mW | | 0.507 mW | | | frontend_tran |
+| Channel loop phase margin | at least 60 deg | 91.3 deg | 91.4 deg | 91.4 deg | 91.4 deg | amp_stb |
+| Bias loop phase margin | at least 60 deg | 75.6 deg | 72.2 deg | 79.7 deg | 65.5 deg | bias_stb |
+| Buffer phase margin into 10 pF | at least 60 deg | 79.6 deg | 79.6 deg | 88.6 deg | 70.7 deg | buf_stb |
+| Bias start-up, M1 gate within 1 mV | at most 100 ms | 2.52 ms | 2.71 ms | 2.49 ms | 2.73 ms | bias_start |
+| Offset across M1 20 ms after SETTLE is released, 0 / 37 / 50 C | at most 1 mV | 0.94 / 0.24 / 0.59 mV | 3.26 / 3.32 / 2.98 mV, missed | 2.37 / 2.37 / 2.26 mV, missed | 4.67 / 3.72 / 2.67 mV, missed | chan_start |
+| Sigma of the IR copy into N, 16 samples | at most 1.5 % | | 0.36 % | 0.38 % | 0.36 % | hp_sensitivity |
+| Model gain against the transistors | at most 0.3 dB | not built | | | | model |
+| Sequencer bench, reset test, slack, routing | | not built | | | | seq_bench, seq_reset, seq_flow |
+| Noise, stretch | at most 4 uV | 4.33 uV, missed | 4.39 uV, missed | 4.18 uV, missed | 4.42 uV, missed | amp_noise |
+| High-pass corner within a ratio of 3, stretch | 0.183 to 0.548 Hz | | met | missed (0.160 Hz) | missed (0.613 Hz) | amp_ac |
 
 The offset left by the release of SETTLE and every part not built yet are listed in
 signoff/pending, with their reasons. The crossings of MOS, passive, supply and temperature
