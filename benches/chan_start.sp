@@ -75,7 +75,7 @@ echo "switch_g_pct = $&switch_g_pct"
 * start from zero supplies, the operating point at t = 0 has every supply at zero
 * trtol=1 because the default stopped the analog ramp with a timestep too small at tt.
 option trtol=1
-save v(out) v(xamp.inn) v(vg)
+save v(out) v(xamp.inn)
 tran 10u $&tstop 0 1m
 let offset = v(out) - v(xamp.inn)
 
