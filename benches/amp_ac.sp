@@ -52,6 +52,9 @@ meas ac hp_hz when vdb(out)=$&corner_db rise=1
 meas ac lp_hz when vdb(out)=$&corner_db fall=last
 echo "gain_db = $&peak_db"
 set hp_first = "$&hp_hz"
+set wr_singlescale
+set wr_vecnames
+wrdata amp_ac.txt vdb(out) vp(out)
 
 * same bench at ten times the gmin
 option gmin=1e-15

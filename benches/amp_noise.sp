@@ -45,6 +45,10 @@ op
 let delta_mv = 1000*abs(v(out)-v(xamp.inn))
 echo "delta_mv = $&delta_mv"
 noise v(out) vsig dec 20 1 10k 1
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata amp_noise.txt inoise_spectrum onoise_spectrum
 setplot noise2
 let vn_uv = 1e6*inoise_total
 echo "vn_uv = $&vn_uv"
