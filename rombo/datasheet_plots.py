@@ -1,0 +1,109 @@
+"""Main curves of the datasheet, from a run folder of signoff."""
+
+import argparse
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+from .datasheet import RunError, read_values  # noqa: E402
+from .spicedata import read_wrdata  # noqa: E402
+
+CORNERS = ["tt", "ss_cold", "ff_hot"]
+COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
+
+
+def table(spec, bench, corner, name):
+    path = Path(spec) / bench / corner / name
+    if not path.is_file():
+        raise RunError(f"{path}: missing")
+    return read_wrdata(path)
+
+
+def gain_phase(spec, picture):
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.5, 4.5))
+    for corner in CORNERS:
+        data = table(spec, "amp_ac", corner, "amp_ac.txt")
+        phase = np.degrees(np.unwrap(data["vp(out)"]))
+        phase -= 360 * np.round(phase[len(phase) // 2] / 360)
+        top.semilogx(data["frequency"], data["vdb(out)"], color=COLOURS[corner], label=corner)
+        bottom.semilogx(data["frequency"], phase, color=COLOURS[corner])
+    top.set_ylabel("gain (dB)")
+    top.set_ylim(20, 50)
+    top.legend(fontsize=8)
+    top.grid(alpha=0.3, which="both")
+    bottom.set_ylabel("phase (deg)")
+    bottom.set_xlabel("frequency (Hz)")
+    bottom.grid(alpha=0.3, which="both")
+    figure.tight_layout()
+    figure.savefig(picture, dpi=100)
+    plt.close(figure)
+
+
+def noise_density(spec, picture):
+    figure, axes = plt.subplots(figsize=(6.5, 3.2))
+    for corner in CORNERS:
+        data = table(spec, "amp_noise", corner, "amp_noise.txt")
+        axes.loglog(data["frequency"], 1e9 * data["inoise_spectrum"], color=COLOURS[corner],
+                    label=corner)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("input-referred (nV/rtHz)")
+    axes.legend(fontsize=8)
+    axes.grid(alpha=0.3, which="both")
+    figure.tight_layout()
+    figure.savefig(picture, dpi=100)
+    plt.close(figure)
+
+
+def hp_corner(values, picture):
+    entries = read_values(values)
+    figure, (left, right) = plt.subplots(1, 2, figsize=(7, 3.2), sharey=True)
+    for corner in CORNERS:
+        points = sorted((e.temp, e.value) for e in entries
+                        if e.row == "hp_corner" and e.corner == corner and e.temp is not None)
+        if not points:
+            raise RunError(f"{values}: no hp_corner values at {corner}")
+        left.plot(*zip(*points), "o-", color=COLOURS[corner], label=corner)
+        for offset, temp in ((-0.15, 0.0), (0.15, 50.0)):
+            samples = [e.value for e in entries if e.row == "hp_corner_mismatch"
+                       and e.corner == corner and e.temp == temp]
+            if not samples:
+                raise RunError(f"{values}: no mismatch samples at {corner}, {temp:g} C")
+            where = CORNERS.index(corner) + offset
+            right.plot(np.full(len(samples), where), samples, "_", color=COLOURS[corner],
+                       markersize=10)
+    for axes in (left, right):
+        axes.axhline(0.1, color="k", lw=0.8, ls="--")
+        axes.axhline(1.0, color="k", lw=0.8, ls="--")
+        axes.set_yscale("log")
+        axes.grid(alpha=0.3, which="both")
+    left.set_xlabel("temperature (C)")
+    left.set_ylabel("high-pass corner (Hz)")
+    left.legend(fontsize=8)
+    right.set_xticks(range(len(CORNERS)), [f"{c}\n0 / 50 C" for c in CORNERS], fontsize=8)
+    right.set_title("16 mismatch samples", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(picture, dpi=100)
+    plt.close(figure)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("spec", help="the spec folder of a signoff run")
+    parser.add_argument("--doc", default="doc")
+    args = parser.parse_args(argv)
+    spec, doc = Path(args.spec), Path(args.doc)
+    gain_phase(spec, doc / "gain_phase.png")
+    noise_density(spec, doc / "noise_density.png")
+    hp_corner(spec / "values.csv", doc / "hp_corner.png")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (RunError, ValueError) as error:
+        sys.exit(f"datasheet_plots: {error}")

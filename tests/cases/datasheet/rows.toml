@@ -1,0 +1,30 @@
+[[spec]]
+name = "gain"
+about = "midband gain"
+figure = "amp_ac.gain_db"
+min = 45
+max = 47
+unit = "dB"
+
+[[spec]]
+name = "noise_stretch"
+about = "noise, stretch"
+figure = "amp_noise.vn_uv"
+max = 4
+unit = "uV"
+stretch = true
+
+[[spec]]
+name = "model_gain"
+about = "model against transistors"
+figure = "model.gain_delta_db"
+max = 0.3
+unit = "dB"
+
+[[spec]]
+name = "model_midband"
+about = "model midband gain"
+figure = "model.gain_db"
+min = 45
+max = 47
+unit = "dB"
