@@ -58,6 +58,8 @@ optran 1 1 1 0 0 0
 * by a millivolt, which is 200 mV at OUT.
 option trtol=1 abstol=1e-14
 save v(out)
+set wr_singlescale
+set wr_vecnames
 
 op
 let out_rest = v(out)
@@ -72,6 +74,7 @@ alterparam step = -10m
 reset
 tran 100u $&tstop 0 5m
 let error = v(out) - op1.out_rest
+wrdata overload_down.txt error
 let last_out = vecmax((abs(error) gt 1m)*time)
 if last_out < tstop - 1m
   let down_recover_ms = 1000*(last_out - tstep)
@@ -94,6 +97,7 @@ alterparam step = 10m
 reset
 tran 100u $&tstop 0 5m
 let error = v(out) - op1.out_rest
+wrdata overload_up.txt error
 let last_out = vecmax((abs(error) gt 1m)*time)
 if last_out < tstop - 1m
   let up_recover_ms = 1000*(last_out - tstep)
@@ -116,6 +120,7 @@ alterparam pulse = 1
 reset
 tran 100u $&tstop 0 5m
 let error = v(out) - op1.out_rest
+wrdata overload_up_settle.txt error
 let last_out = vecmax((abs(error) gt 1m)*time)
 if last_out < tstop - 1m
   let up_settle_recover_ms = 1000*(last_out - tstep)
@@ -138,6 +143,7 @@ alterparam step = -10m
 reset
 tran 100u $&tstop 0 5m
 let error = v(out) - op1.out_rest
+wrdata overload_down_settle.txt error
 let last_out = vecmax((abs(error) gt 1m)*time)
 if last_out < tstop - 1m
   let down_settle_recover_ms = 1000*(last_out - tstep)

@@ -204,3 +204,34 @@ Corner off the formula at fast MOS and 50 C
    the metal1 area of all of INN (34.4 um2 against 0.1 um2 drawn) as its source junction, so
    the extracted channel carries a junction on INN that the layout does not have. The
    extraction cannot be changed here, and the effect is recorded rather than mended.
+
+Model
+-----
+
+Loop gain below the held-node estimate
+   The OTA's output conductance from a deck that holds INN and sweeps OUT predicts a loop gain
+   about four times higher than the Tian probe measures (170, 44.6 dB, at tt). The model takes
+   its transconductance and output conductance from the probe's loop gain and unity-gain
+   frequency, so its midband gain follows the closed loop (0.06 dB under the transistors at
+   every corner). The cause of the difference is not found.
+
+Upward overload recovery slower than on transistors
+   After a +10 mV electrode step the model climbs back at 0.049 V/s and recovers in 37.5 s at
+   tt, against 0.077 V/s and about 24.5 s (extrapolated) on the extracted transistors. The
+   slope needs about 15 fA through C3 against the fitted IF0 of 11 fA. The model has no
+   junction or switch leakage, which may account for the rest with 1.9 V across the chain.
+   The difference is recorded in Model records and not mended.
+
+Sequencer flow
+--------------
+
+Power grid on a small core
+   Cores smaller than about 54 um a side stopped the stock flow with PDN-0185, so the routed
+   sequencer sits on a 90.72 by 96.39 um die at 17 % utilisation.
+
+Chip-level rules in the block check
+   The kit's KLayout deck flags 15 density and coverage markers on the routed sequencer. These
+   rules are measured over a whole chip or an 800 um window and are met by the chip's fill,
+   which a 90 um block does not carry. seq_flow prints them as layout_density_markers and leaves
+   them out of violations. Any marker of another rule counts, and a marker of a rule that the
+   script does not know fails the run.

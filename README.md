@@ -51,36 +51,54 @@ Figures at tt (3.3 V, 1.2 V, 37 C), ss_cold (3.0 V, 1.08 V, 0 C, wcs passives) a
 signoff/rombo_front.toml` in .ci/run on a clean clone, which simulates rf_amp and rf_bias from
 their extracted layouts (capacitance only) and rf_follow, rf_buf and rf_seq from their
 netlists. The schematic column comes from `signoff sim signoff/rombo_front.toml BENCH --corner
-tt --schematic`, and chan_start's from the same bench on the schematic at 0, 37 and 50 C. The
-drawn core's own row comes from `signoff run signoff/rombo_front_core.toml`. The model is not
-built yet, so no figure comes from it.
+tt --schematic`. The model column is the real-number model of model/, with its parameters fitted
+at each corner on the extracted core by the bench model in the same run. The drawn core's own
+row comes from `signoff run signoff/rombo_front_core.toml`. doc/datasheet.rst gives every row
+with its least, typical and greatest value in each view.
 
-| Row | Limit | Schematic, tt | Extracted, tt | Extracted, ss_cold | Extracted, ff_hot | Bench |
-|---|---|---|---|---|---|---|
-| Midband gain | 45 to 47 dB | 45.91 dB | 45.86 dB | 45.84 dB | 45.87 dB | amp_ac |
-| Midband gain, drawn core configuration | 45 to 47 dB | | 45.86 dB | 45.84 dB | 45.87 dB | amp_ac |
-| High-pass corner, 0 / 37 / 50 C | 0.1 to 1 Hz | 0.344 Hz at 37 C | 0.299 / 0.346 / 0.332 Hz | 0.160 / 0.190 / 0.179 Hz | 0.552 / 0.613 / 0.606 Hz | amp_ac |
-| High-pass corner, 16 mismatch samples at 0 and 50 C | 0.1 to 1 Hz | | | lowest 0.138 Hz (0 C) | highest 0.691 Hz (50 C) | amp_ac |
-| Low-pass corner | at least 7.5 kHz | 10.17 kHz | 10.00 kHz | 8.98 kHz | 11.24 kHz | amp_ac |
-| Input-referred noise, 1 Hz to 10 kHz (estimate from .noise) | at most 6 uV | 4.33 uV | 4.39 uV | 4.18 uV | 4.42 uV | amp_noise |
-| Output error 1.5 us after a channel switch | at most 0.5 mV | | 0.0053 mV | 0.0064 mV | 0.0040 mV | frontend_tran |
-| Slots carrying their own channel, two frames | 8 | | 8 | 8 | 8 | frontend_tran |
-| Smallest step between adjacent channels at AOUT | at least 1 V | | 1.106 V | 1.104 V | 1.107 V | frontend_tran |
-| Supply power, both supplies | at most 1.3 mW | | 0.507 mW | | | frontend_tran |
-| Channel loop phase margin | at least 60 deg | 91.3 deg | 91.4 deg | 91.4 deg | 91.4 deg | amp_stb |
-| Bias loop phase margin | at least 60 deg | 75.6 deg | 72.2 deg | 79.7 deg | 65.5 deg | bias_stb |
-| Buffer phase margin into 10 pF | at least 60 deg | 79.6 deg | 79.6 deg | 88.6 deg | 70.7 deg | buf_stb |
-| Bias start-up, M1 gate within 1 mV | at most 100 ms | 2.52 ms | 2.71 ms | 2.49 ms | 2.73 ms | bias_start |
-| Offset across M1 20 ms after SETTLE is released, 0 / 37 / 50 C | at most 1 mV | 0.94 / 0.24 / 0.59 mV | 3.26 / 3.32 / 2.98 mV, missed | 2.37 / 2.37 / 2.26 mV, missed | 4.67 / 3.72 / 2.67 mV, missed | chan_start |
-| Sigma of the IR copy into N, 16 samples | at most 1.5 % | | 0.36 % | 0.38 % | 0.36 % | hp_sensitivity |
-| Model gain against the transistors | at most 0.3 dB | not built | | | | model |
-| Sequencer bench, reset test, slack, routing | | not built | | | | seq_bench, seq_reset, seq_flow |
-| Noise, stretch | at most 4 uV | 4.33 uV, missed | 4.39 uV, missed | 4.18 uV, missed | 4.42 uV, missed | amp_noise |
-| High-pass corner within a ratio of 3, stretch | 0.183 to 0.548 Hz | | met | missed (0.160 Hz) | missed (0.613 Hz) | amp_ac |
+| Row | Limit | Schematic, tt | Extracted, tt | Extracted, ss_cold | Extracted, ff_hot | Model, tt / ss_cold / ff_hot | Bench |
+|---|---|---|---|---|---|---|---|
+| Midband gain | 45 to 47 dB | 45.91 dB | 45.86 dB | 45.84 dB | 45.87 dB | 45.80 / 45.78 / 45.80 dB | amp_ac, model |
+| Model gain against the transistors | at most 0.3 dB | | | | | 0.061 / 0.056 / 0.063 dB | model |
+| Midband gain, drawn core configuration | 45 to 47 dB | | 45.86 dB | 45.84 dB | 45.87 dB | | amp_ac |
+| High-pass corner, 0 / 37 / 50 C | 0.1 to 1 Hz | 0.344 Hz at 37 C | 0.299 / 0.346 / 0.332 Hz | 0.160 / 0.190 / 0.179 Hz | 0.552 / 0.613 / 0.606 Hz | 0.334 / 0.157 / 0.601 Hz at the corner's temperature | amp_ac, model |
+| High-pass corner, 16 mismatch samples at 0 and 50 C | 0.1 to 1 Hz | | | lowest 0.138 Hz (0 C) | highest 0.691 Hz (50 C) | | amp_ac |
+| Low-pass corner | at least 7.5 kHz | 10.17 kHz | 10.00 kHz | 8.98 kHz | 11.24 kHz | | amp_ac |
+| Input-referred noise, 1 Hz to 10 kHz (estimate from .noise) | at most 6 uV | 4.33 uV | 4.39 uV | 4.18 uV | 4.42 uV | | amp_noise |
+| Output error 1.5 us after a channel switch | at most 0.5 mV | 0.0038 mV | 0.0053 mV | 0.0064 mV | 0.0040 mV | | frontend_tran |
+| Slots carrying their own channel, two frames | 8 | 8 | 8 | 8 | 8 | | frontend_tran |
+| Smallest step between adjacent channels at AOUT | at least 1 V | 1.115 V | 1.106 V | 1.104 V | 1.107 V | | frontend_tran |
+| Supply power, both supplies | at most 1.3 mW | 0.507 mW | 0.507 mW | | | | frontend_tran |
+| Channel loop phase margin | at least 60 deg | 91.3 deg | 91.4 deg | 91.4 deg | 91.4 deg | | amp_stb |
+| Bias loop phase margin | at least 60 deg | 75.6 deg | 72.2 deg | 79.7 deg | 65.5 deg | | bias_stb |
+| Buffer phase margin into 10 pF | at least 60 deg | 79.6 deg | 79.6 deg | 88.6 deg | 70.7 deg | | buf_stb |
+| Bias start-up, M1 gate within 1 mV | at most 100 ms | 2.52 ms | 2.71 ms | 2.49 ms | 2.73 ms | | bias_start |
+| Offset across M1 20 ms after SETTLE is released, 0 / 37 / 50 C | at most 1 mV | 0.94 / 0.24 / 0.59 mV | 3.26 / 3.32 / 2.98 mV, missed | 2.37 / 2.37 / 2.26 mV, missed | 4.67 / 3.72 / 2.67 mV, missed | | chan_start |
+| Sigma of the IR copy into N, 16 samples | at most 1.5 % | | 0.36 % | 0.38 % | 0.36 % | | hp_sensitivity |
+| Noise, stretch | at most 4 uV | 4.33 uV, missed | 4.39 uV, missed | 4.18 uV, missed | 4.42 uV, missed | | amp_noise |
+| High-pass corner within a ratio of 3, stretch | 0.183 to 0.548 Hz | | met | missed (0.160 Hz) | missed (0.613 Hz) | | amp_ac |
 
-The offset left by the release of SETTLE and every part not built yet are listed in
-signoff/pending, with their reasons. The crossings of MOS, passive, supply and temperature
-corners that the sign-off corners leave out are in doc/crossings.rst, from `make crossings`.
+The sequencer's rows hold at one corner, because its benches time or simulate their own
+corners. seq_bench and seq_reset run in Icarus on the RTL and on the synthesised gate-level
+netlist, and seq_flow takes rtl/rf_seq.sv through the kit's stock OpenROAD flow and times the
+routed block once with the slow and once with the fast Liberty, each with a 5 % derate.
+
+| Row | Limit | Figure | Bench |
+|---|---|---|---|
+| Failures of the self-checking bench against its reference model | 0 | 0 | seq_bench |
+| Unknown outputs after reset | 0 | 0 | seq_reset |
+| Worst setup slack, slow and fast corners | at least 0 ns | 1237.8 ns (slow) | seq_flow |
+| Worst hold slack, slow and fast corners | at least 0 ns | 0.128 ns (fast) | seq_flow |
+| Routing, antenna and layout-rule violations | 0 | 0 | seq_flow |
+
+The routed sequencer has 30 cells on a 90.72 by 96.39 um die. seq_flow counts every marker of the
+kit's KLayout deck except the chip-level density and coverage rules, which a block without fill
+can't meet (15 markers, printed as layout_density_markers); they belong to the chip's fill.
+
+The offset left by the release of SETTLE is listed in signoff/pending, with its reason. The
+crossings of MOS, passive, supply and temperature corners that the sign-off corners leave out are
+in doc/crossings.rst, from `make crossings`. Multi-second records of the high-pass corner and of
+the overload recovery use the model and are in doc/model_records.rst, from `make model-records`.
 The plot below is AOUT's sample capacitor over the two measured frames of frontend_tran at tt.
 
 ![AOUT over two frames](doc/aout_frame.png)
@@ -97,8 +115,13 @@ On a fresh machine with the tools below, from the repository's root:
 | `make layout` | writes build/layout/rf_amp.gds and rf_bias.gds from the Magic scripts |
 | `make signoff` | `signoff run` on the whole configuration |
 | `make crossings` | the shortest bench of each block at the crossings, outside CI; writes doc/crossings.rst |
+| `make model-records` | fits the model at each corner and runs its multi-second records, outside CI; writes doc/model_records.rst |
+| `make seq-flow` | the sequencer through the OpenROAD flow on its own, and doc/rf_seq_layout.png |
+| `make datasheet-schematic` | the schematic runs of every bench that a row uses, for the datasheet |
+| `make datasheet` | after `make signoff` and `make datasheet-schematic`: writes doc/datasheet_figures.rst and the datasheet's curves |
 
-The project needs ngspice 45, Magic and KLayout, Yosys with read_slang, the IHP SG13G2 kit
+The project needs ngspice 45, Magic and KLayout, Yosys with read_slang, Icarus Verilog 12 or
+later, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the IHP SG13G2 kit
 under `$PDK_ROOT` (`ihp-sg13g2`), Python 3 with the packages in requirements.txt, and the
 `signoff` command, which runs every bench at every corner, checks the drawn core's DRC and LVS
 and holds each figure to its limit. Only its last line SIGNOFF PASS is signed off; SIGNOFF OPEN
@@ -110,14 +133,16 @@ means that every failing item is listed in signoff/pending.
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block: rf_bias, rf_amp, rf_follow, rf_buf, and rf_top above them |
 | layout/ | Magic Tcl scripts that draw rf_amp and rf_bias from the kit's device generators |
-| rtl/ | rf_seq.sv, the scan sequencer |
-| scripts/ | synthesis of rf_seq, its conversion to a SPICE netlist, and the crossings run |
+| rtl/ | rf_seq.sv, the scan sequencer, and its testbench and reset test under rtl/bench/ |
+| model/ | the real-number SystemVerilog model of a channel and of the multiplexed front end, with their testbenches |
+| flow/ | the sequencer's design configuration for OpenROAD-flow-scripts |
+| scripts/ | synthesis of rf_seq, its conversion to a SPICE netlist, its Icarus runs and OpenROAD flow, the crossings run and the model's records |
 | benches/ | ngspice testbenches, one a figure group |
-| rombo/ | measurement code for frontend_tran and its plot |
+| rombo/ | measurement code for frontend_tran, the model's block runs, fit and comparison, and the datasheet's tables and curves |
 | signoff/ | the two sign-off configurations (rombo_front, kind models, and rombo_front_core, kind analog), the locked limits and the pending list |
 | crossings/ | the configuration of the crossing corners, which includes the sign-off configuration |
 | tests/ | tests, their cases and the planted faults |
-| doc/ | design review, design failures, crossings, plots and pictures of the layouts |
+| doc/ | datasheet, design review, design failures, crossings, model records, plots and pictures of the layouts |
 
 ## Design notes
 
