@@ -36,8 +36,13 @@ xel4 in4 tissue4 electrode
 * twelve slots at 565 kHz, then four long dwells, one on each channel
 * A behavioural switch between two clocks stalled the timestep at falling edges, so the two
 * pulse trains are counted (13 and 4 pulses) and stacked in series.
-vfast clkdrive clkslow pulse(0 {vddd} {tfirst} 2n 2n {period/2-2n} {period} 13)
-vslow clkslow 0 pulse(0 {vddd} {tslow+dwell} 2n 2n {dwell/2-2n} {dwell} 4)
+* Each 2 ns edge is the sum of a slow and a fast ramp, so it is steeper in the middle like a
+* driver's edge. Its four corners are breakpoints and hold the step near 0.1 ns while the
+* flops switch, where a 0.8 ns step sent Newton to megavolts and NaN (PSP has no limiting).
+vfast clkdrive fastedge pulse(0 {vddd/2} {tfirst} 2n 2n {period/2-2n} {period} 13)
+vfastedge fastedge clkslow pulse(0 {vddd/2} {tfirst+0.75n} 0.5n 0.5n {period/2-0.5n} {period} 13)
+vslow clkslow slowedge pulse(0 {vddd/2} {tslow+dwell} 2n 2n {dwell/2-2n} {dwell} 4)
+vslowedge slowedge 0 pulse(0 {vddd/2} {tslow+dwell+0.75n} 0.5n 0.5n {dwell/2-0.5n} {dwell} 4)
 rclk clkdrive clk 1k
 vrst rstdrive 0 pwl(0 0 {treset} 0 {treset+2n} {vddd})
 rrst rstdrive rst_n 1k

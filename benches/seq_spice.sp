@@ -5,8 +5,11 @@ VDDD vddd 0 {vddd}
 VDDA vdda 0 {vdd}
 
 * 565 kHz clock and reset through 1 kohm with 2 ns edges, reset released between edges 3 and 4
+* The clock edge is a slow and a fast ramp in series, as in frontend_tran, so the flops switch
+* between breakpoints with steps near 0.1 ns.
 .param period = {1/565e3}
-VCLK clks 0 PULSE(0 {vddd} 1u 2n 2n {period/2-2n} {period})
+VCLK clks clkedge PULSE(0 {vddd/2} 1u 2n 2n {period/2-2n} {period})
+VCLKEDGE clkedge 0 PULSE(0 {vddd/2} {1u+0.75n} 0.5n 0.5n {period/2-0.5n} {period})
 RCLK clks clk 1k
 VRST rsts 0 PWL(0 0 {1u+2.5*period} 0 {1u+2.5*period+2n} {vddd})
 RRST rsts rst_n 1k

@@ -189,15 +189,12 @@ tt, ss_cold and ff_hot. Figures marked schematic come from ``signoff sim`` with
    * - R6
      - frontend_tran stopped with a timestep too small at a clock edge at sf, 3.0 V, 0 C.
      - moderate
-     - The cause is the transistor-level sequencer at clock edges: with the selects driven by
-       pulse sources the same run completes, and with a 1 ns step it completes too, in 22 min
-       to the failing point. Maximum steps of 5 ns, maxord 2, itl4 100, trapezoidal
-       integration, gmin 1e-12, a supply impedance on VDDD and a clock-node capacitor did not
-       help.
-     - frontend_tran at every crossing (make crossings)
-     - still open: with a 10 ns step limit frontend_tran completes at the sign-off corners and
-       at every crossing but sf_cold, where it stops at 216 us; seq_spice stops at ff with bcs
-       passives and 3.0 V (Crossings).
+     - A 0.8 ns step across the flops' clock inverters sent Newton to about 1e7 V, where PSP
+       returns NaN, and ngspice retried from that iterate. Each clock edge is now a 2 ns and a
+       0.5 ns ramp in series, whose corners hold the step near 0.1 ns while the flops switch.
+     - frontend_tran at every crossing (make crossings); seq_spice
+     - fixed: frontend_tran completes at sf_cold and at the sign-off corners, extracted and from
+       the schematic (Failures).
    * - N1
      - With the common well on S2, the nineteen inner diffusions of the series M1 leaked 3.3 fA
        at tt (27 % of IF0) and 11.8 fA at ff_hot (57 %).

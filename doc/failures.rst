@@ -186,16 +186,25 @@ Whole front end
 ---------------
 
 Timestep too small at clock edges with the sequencer as transistors
-   frontend_tran stops with a timestep too small at a clock edge at sf, 3.0 V, 0 C, and after
-   the core was extracted it stopped at ff_hot too, on the level shifter of channel 1 or on
-   CLK. With the selects driven by pulse sources the same run passes the failing edge, and
-   with a 1 ns step it completes, so the cause lies in the synthesised sequencer's switching.
-   Maximum steps of 5 ns, maxord=2, itl4=100, trapezoidal integration, gmin=1e-12, a source
-   impedance with decoupling on VDDD and a capacitor on CLK did not help at sf. A 10 ns step
-   limit, against 20 ns before, lets the run complete at tt, ss_cold and ff_hot and at every
-   crossing but sf_cold (settle_mv 0.0053 mV against 0.0056 mV with 20 ns at tt), at about twice the
-   run time. sf_cold still stops at 216 us, and seq_spice stops at 11.6 us at ff with bcs
-   passives, 3.0 V and 50 C, so the cause itself is still open.
+   frontend_tran stopped with a timestep too small at a clock edge at sf, 3.0 V, 0 C (216 us),
+   and with every block from its schematic at ss_cold (206.6 us) and ff_hot (297.2 us).
+   seq_spice stopped at ff with bcs passives, 3.0 V and 50 C. The node that ngspice names (IR,
+   IN1 or CLK) is only the first free node of the deck. With ``set ngdebug`` every retry
+   reports NaN node voltages, and a copy of PSP 103 that prints its terminal voltages shows
+   where they come from. The first step across the edge is 0.7 to 0.8 ns, after steps of 0.2
+   and 0.4 ns from the edge's start, and it meets the clock inverters of all eight flops in
+   their high-gain region. The second Newton iterate puts CLKNEG near -1 V in every flop.
+   PSP has no voltage limiting, so the error grows through the latches and level shifters to
+   about 1e7 V, where the junction model returns NaN. ngspice starts every shorter retry from
+   that last iterate, so each retry fails and the step falls to its minimum.
+
+   Each clock edge is now a 2 ns ramp and a 0.5 ns ramp in series, both centred on the
+   half-supply instant, so the edge is steeper in the middle as from a real driver. Its four
+   corners are breakpoints, and ngspice restarts at a tenth of the next interval after each,
+   so the flops switch in steps near 0.1 ns. frontend_tran completes at every sign-off corner,
+   extracted and from the schematic, and at sf_cold, and seq_spice completes at ff with bcs
+   passives. A 50 ohm clock source, rshunt=1e12, the KLU solver, reltol=1e-3 and maxord=1 did
+   not help. The 10 ns step limit stays.
 
 Corner off the formula at fast MOS and 50 C
    bias_op on the extracted core puts the corner 20 % under its formula at ff with wcs

@@ -29,7 +29,8 @@ def gain_phase(spec, picture):
     for corner in CORNERS:
         data = table(spec, "amp_ac", corner, "amp_ac.txt")
         phase = np.degrees(np.unwrap(data["vp(out)"]))
-        phase -= 360 * np.round(phase[len(phase) // 2] / 360)
+        # the channel inverts, so midband is placed at 180 degrees
+        phase -= 360 * np.round((phase[len(phase) // 2] - 180) / 360)
         top.semilogx(data["frequency"], data["vdb(out)"], color=COLOURS[corner], label=corner)
         bottom.semilogx(data["frequency"], phase, color=COLOURS[corner])
     top.set_ylabel("gain (dB)")
