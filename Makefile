@@ -53,18 +53,16 @@ JOBS ?= 2
 DATASHEET_BENCHES := amp_ac amp_noise amp_stb bias_stb bias_start buf_stb chan_start hp_sensitivity frontend_tran
 SCHEMATIC_VALUES := $(foreach bench,$(DATASHEET_BENCHES),build/signoff/datasheet.schematic.$(bench)/spec/values.csv)
 EXTRACTED_VALUES := build/signoff/rombo_front/spec/values.csv
-MODEL_VALUES := build/signoff/datasheet.model/spec/values.csv
 
 datasheet-runs: build
 	for bench in $(DATASHEET_BENCHES); do \
 		signoff sim $(SIGNOFF_CONFIG) $$bench --schematic --out build/signoff/datasheet.schematic.$$bench -j $(JOBS) || exit 1; \
 	done
-	signoff sim $(SIGNOFF_CONFIG) model --out build/signoff/datasheet.model -j $(JOBS)
 
 datasheet:
 	python3 -m rombo.datasheet --config signoff/rombo_front.limits.toml --config $(SIGNOFF_CONFIG) \
 		--view extracted $(EXTRACTED_VALUES) --view schematic $(SCHEMATIC_VALUES) \
-		--model $(MODEL_VALUES) --model-row gain=model_midband --model-row hp_corner=model_hp_corner \
+		--model $(EXTRACTED_VALUES) --model-row gain=model_midband --model-row hp_corner=model_hp_corner \
 		-o doc/datasheet_figures.rst
 	python3 -m rombo.datasheet_plots build/signoff/rombo_front/spec --doc doc
 

@@ -225,11 +225,45 @@ Loop gain below the held-node estimate
    every corner). The cause of the difference is not found.
 
 Upward overload recovery slower than on transistors
-   After a +10 mV electrode step the model climbs back at 0.049 V/s and recovers in 37.5 s at
+   After a +10 mV electrode step the model climbs back at 0.049 V/s and recovers in 37.4 s at
    tt, against 0.077 V/s and about 24.5 s (extrapolated) on the extracted transistors. The
    slope needs about 15 fA through C3 against the fitted IF0 of 11 fA. The model has no
    junction or switch leakage, which may account for the rest with 1.9 V across the chain.
-   The difference is recorded in Model records and not mended.
+   M1 stays in weak inversion here, because OUT lies below the n-well, so the strong-inversion
+   law below does not change this case. The difference is recorded in Model records and not
+   mended.
+
+Undershoot after a downward overload
+   On the extracted transistors (overload bench, build/signoff/records_overload, tt) a -10 mV
+   electrode step drives OUT 0.62 V above rest within 10 us. M1 then carries about 100 nA and
+   the loop rings through it, so OUT falls to 0.32 V below rest by 0.1 ms, where M1 turns off.
+   OUT climbs back from there in about 3 s. A DC sweep of currents drawn out of INN on the
+   extracted channel at tt (run m1c in build/signoff/m1si_tt/spec/model/tt) shows that M1
+   follows its exponential law up to about 1 nA (0.31 V across) and then leaves it. It needs
+   0.41 V at 10 nA and 0.64 V at 100 nA, where the exponential law gives 0.36 V and 0.42 V.
+
+   The model now takes M1's law in the EKV form ln^2(1 + exp(x/2)), scaled so that it equals
+   the weak-inversion law below a pinch-off level v_p above VCM and has the same slope at VCM.
+   The model bench fits v_p from an added block run (m1c, currents from 10 pA to 100 nA out of
+   INN), which gives 324, 313 and 321 mV at tt, ss_cold and ff_hot. Each tick of the model is
+   split into substeps while OUT or MID would move more than 10 mV, so the ringing is resolved.
+   Midband gain and high-pass corner move by less than 0.01 %.
+
+   ======= =============== ================ =============
+   Corner  Transistors (V) Model before (V) Model now (V)
+   ======= =============== ================ =============
+   tt      -0.315          +0.311           -0.156
+   ss_cold +0.089          +0.300           +0.054
+   ff_hot  -0.285          +0.305           -0.139
+   ======= =============== ================ =============
+
+   The table gives OUT - rest 0.1 ms after the step. The model figures come from the model
+   records of build/signoff/records_model_{corner} (before) and build/signoff/m1si_{corner}
+   (now), the transistor figures from the extracted core in build/signoff/records_overload.
+   The model now undershoots at tt and ff_hot and returns from above at ss_cold, as the
+   transistors do, but by about half as much. The remainder is probably the inversion charge
+   of the chain, which the model does not carry and no block run measures yet. The model's
+   records are sampled every 1 ms, so they do not show the 10 us peak.
 
 Sequencer flow
 --------------

@@ -13,11 +13,12 @@ module rf_channel_model (
     localparam int IN = 0, INN = 1, MID = 2, OUT = 3, NODES = 4;
 
     // electrode, capacitors, OTA, pseudo-resistor, switch
-    real dt, vcm;
+    real dt, h, vcm;
     real c_dl, g_leak;
     real c1, c3, c_in, c_p, c_mid, c_l;
     real gm, go, out_min, out_max;
-    real if0, n_vt, i_leak;
+    real if0, n_vt, v_p, i_leak;
+    real slope_rest;
     real g_sw;
 
     // node voltages at the last step, and the system of the next one
@@ -49,6 +50,8 @@ module rf_channel_model (
         out_max = required("out_max");
         if0 = required("if0");
         n_vt = required("n_vt");
+        v_p = required("v_p");
+        slope_rest = softplus(-v_p / (2.0 * n_vt)) * logistic(-v_p / (2.0 * n_vt));
         i_leak = required("i_leak");
         g_sw = required("g_sw");
         rest();
@@ -61,22 +64,52 @@ module rf_channel_model (
         across = n_vt * $ln(1.0 - i_leak / if0);
         v[IN] = vcm;
         v[INN] = vcm - across * go / (go + gm);
-        v[OUT] = v[INN] + across;
-        v[MID] = vcm + n_vt * $ln((boltzmann(v[OUT]) + boltzmann(v[INN])) / 2.0);
+        if (inversion(v[INN]) <= i_leak / if0)
+            $fatal(1, "rf_channel_model: leakage into INN exceeds M1's reach, no operating point");
+        v[OUT] = level(inversion(v[INN]) - i_leak / if0);
+        v[MID] = level((inversion(v[OUT]) + inversion(v[INN])) / 2.0);
         tissue_old = vcm;
     endtask
 
-    function automatic real boltzmann(input real volts);
-        real exponent;
-        exponent = (volts - vcm) / n_vt;
-        if (exponent > 60.0) exponent = 60.0;
-        return $exp(exponent);
+    function automatic real softplus(input real z);
+        if (z < -15.0) return $exp(z);
+        if (z > 0.0) return z + $ln(1.0 + $exp(-z));
+        return $ln(1.0 + $exp(z));
+    endfunction
+
+    function automatic real logistic(input real z);
+        if (z < 0.0) return $exp(z) / (1.0 + $exp(z));
+        return 1.0 / (1.0 + $exp(-z));
+    endfunction
+
+    // M1's terminal function of a node level, ln^2(1 + exp(x/2)) as in EKV with x = (V - VCM - v_p) / nVT.
+    // It is scaled to run as exp((V - VCM) / nVT) below v_p, so IF0 and nVT keep their weak-inversion
+    // meaning and the slope at VCM is exactly that of the exponential law.
+    function automatic real inversion(input real volts);
+        real half;
+        half = softplus((volts - vcm - v_p) / (2.0 * n_vt));
+        return half * half / slope_rest;
+    endfunction
+
+    function automatic real inversion_slope(input real volts);
+        real z;
+        z = (volts - vcm - v_p) / (2.0 * n_vt);
+        return softplus(z) * logistic(z) / (n_vt * slope_rest);
+    endfunction
+
+    function automatic real level(input real value);
+        real half, z;
+        half = $sqrt(value * slope_rest);
+        if (half < 1e-6) z = $ln(half);
+        else if (half > 30.0) z = half;
+        else z = $ln($exp(half) - 1.0);
+        return vcm + v_p + 2.0 * n_vt * z;
     endfunction
 
     // Each node's current balance for the next step, written as
     //   a_node_X * v(X) + ... = b_node
-    // with capacitor currents C * (dv - dv_last) / dt. M1 is two halves of the weak-inversion
-    // law, both ends referred to the n-well on VCM, linearized at the iterate y.
+    // with capacitor currents C * (dv - dv_last) / h over a substep h. M1 is two halves of the
+    // law above, both ends referred to the n-well on VCM, linearized at the iterate y.
     real e_out, e_mid, e_inn;
     real i_top, g_top_out, g_top_mid, i_bottom, g_bottom_mid, g_bottom_inn;
     real k_in, k_c1, k_c3, k_p, k_mid, k_l, g_switch;
@@ -87,30 +120,30 @@ module rf_channel_model (
     real inn_inn_r, inn_out_r, inn_b_r, out_inn_r, out_out_r, out_b_r, det;
 
     task automatic step(input real tissue_new, input logic closed);
-        k_in = c_dl / dt;
-        k_c1 = c1 / dt;
-        k_c3 = c3 / dt;
-        k_p = (c_p) / dt;
-        k_mid = c_mid / dt;
-        k_l = c_l / dt;
+        k_in = c_dl / h;
+        k_c1 = c1 / h;
+        k_c3 = c3 / h;
+        k_p = (c_p) / h;
+        k_mid = c_mid / h;
+        k_l = c_l / h;
         g_switch = closed ? g_sw : 0.0;
 
         // M1 halves, OUT to MID and MID to INN
-        e_out = boltzmann(y[OUT]);
-        e_mid = boltzmann(y[MID]);
-        e_inn = boltzmann(y[INN]);
+        e_out = inversion(y[OUT]);
+        e_mid = inversion(y[MID]);
+        e_inn = inversion(y[INN]);
         i_top = 2.0 * if0 * (e_out - e_mid);
-        g_top_out = 2.0 * if0 * e_out / n_vt;
-        g_top_mid = 2.0 * if0 * e_mid / n_vt;
+        g_top_out = 2.0 * if0 * inversion_slope(y[OUT]);
+        g_top_mid = 2.0 * if0 * inversion_slope(y[MID]);
         i_bottom = 2.0 * if0 * (e_mid - e_inn);
         g_bottom_mid = g_top_mid;
-        g_bottom_inn = 2.0 * if0 * e_inn / n_vt;
+        g_bottom_inn = 2.0 * if0 * inversion_slope(y[INN]);
 
         // IN: double layer and leakage from the tissue, C1, pad parasitic (series resistance left out)
-        in_in = k_in + g_leak + k_c1 + c_in / dt;
+        in_in = k_in + g_leak + k_c1 + c_in / h;
         in_inn = -k_c1;
         in_b = k_in * (v[IN] - tissue_old + tissue_new) + g_leak * tissue_new
-             + k_c1 * (v[IN] - v[INN]) + c_in / dt * v[IN];
+             + k_c1 * (v[IN] - v[INN]) + c_in / h * v[IN];
 
         // INN: C1, C3, parasitic, lower half of M1, switch, leakage
         inn_in = -k_c1;
@@ -154,14 +187,16 @@ module rf_channel_model (
         x[MID] = (mid_b - mid_inn * x[INN] - mid_out * x[OUT]) / mid_mid;
     endtask
 
-    // Newton iterations within the step. INN and MID move at most two n*VT an iteration,
+    // Newton iterations within the substep. INN and MID move at most two n*VT an iteration,
     // because a linearization far below a node's new level lets it overshoot where M1 conducts hard.
     localparam int ITERATIONS = 40;
     localparam real CONVERGED = 1e-9;
     real change, largest;
+    logic converged;
 
-    always @(posedge tick) begin
+    task automatic newton;
         for (int node = 0; node < NODES; node++) y[node] = v[node];
+        converged = 1'b0;
         for (int iteration = 0; iteration < ITERATIONS; iteration++) begin
             step(tissue, settle);
             largest = 0.0;
@@ -174,10 +209,38 @@ module rf_channel_model (
                 if ($abs(change) > largest) largest = $abs(change);
                 y[node] = y[node] + change;
             end
-            if (largest < CONVERGED) break;
+            if (largest < CONVERGED) begin
+                converged = 1'b1;
+                break;
+            end
         end
-        for (int node = 0; node < NODES; node++) v[node] = y[node];
-        tissue_old = tissue;
+    endtask
+
+    // Each tick is split into halved substeps while OUT or MID would move more than STRIDE in one.
+    // Once M1 conducts in strong inversion the loop through it rings within microseconds, and a
+    // step of the record's length would damp that away together with the undershoot it leaves.
+    localparam real STRIDE = 10e-3;
+    localparam real SHORTEST = 1.0 / 65536.0;
+    real done, share, moved;
+
+    always @(posedge tick) begin
+        done = 0.0;
+        share = 1.0;
+        while (done < 1.0) begin
+            if (share > 1.0 - done) share = 1.0 - done;
+            h = share * dt;
+            newton();
+            moved = $abs(y[OUT] - v[OUT]);
+            if ($abs(y[MID] - v[MID]) > moved) moved = $abs(y[MID] - v[MID]);
+            if ((moved > STRIDE || !converged) && share > SHORTEST) begin
+                share = share / 2.0;
+            end else begin
+                for (int node = 0; node < NODES; node++) v[node] = y[node];
+                tissue_old = tissue;
+                done = done + share;
+                share = 2.0 * share;
+            end
+        end
     end
 
     assign out = v[OUT];

@@ -13,7 +13,7 @@ import numpy as np
 from . import model_decks as decks
 from . import model_sim
 from .measure import ac_corners
-from .model_fit import FitError, decay_time, fit_m1_law, log_errors, log_values, loop_gain, sine_amplitude
+from .model_fit import FitError, decay_time, fit_m1_law, fit_m1_pinch, log_errors, log_values, loop_gain, sine_amplitude
 from .spicedata import read_wrdata
 
 PARAMETER_FILE = "model_parameters.txt"
@@ -108,6 +108,17 @@ def pseudo_resistor(run):
     fit = fit_m1_law(volts, currents)
     return {"if0": fit["if0"], "n_vt": fit["n_vt"], "i_leak": fit["leakage"], "m1_rms": fit["rms"],
             "m1_points": list(zip(currents, volts))}
+
+
+def strong_inversion(run, weak):
+    """M1's pinch-off level above VCM from currents out of INN up to 100 nA, each reached by a DC sweep."""
+    currents = list(decks.M1_STRONG_FA)
+    deck = decks.injection_deck(run.header, run.netlist, currents, prefix="m1c", ramp=decks.M1_STRONG_RAMP, levels=True)
+    found = log_values(run("m1c", deck), [f"m1c_{kind}{k}" for k in range(len(currents)) for kind in "vn"])
+    volts = [found[f"m1c_v{k}"] for k in range(len(currents))]
+    inn = [found[f"m1c_n{k}"] for k in range(len(currents))]
+    fit = fit_m1_pinch(volts, [c * 1e-15 + weak["i_leak"] for c in currents], weak["if0"], weak["n_vt"], inn=inn)
+    return {"v_p": fit["v_p"], "m1_strong_rms": fit["rms"], "m1_strong_points": fit["points"]}
 
 
 def switch(run):
@@ -206,6 +217,7 @@ def fit(folder, header, netlist):
     parameters |= swing(run)
     parameters |= loop(run, caps, held)
     parameters |= {key: value for key, value in pseudo_resistor(run).items() if key != "m1_points"}
+    parameters |= strong_inversion(run, parameters)
     parameters |= switch(run)
     parameters |= follower(run)
     parameters |= buffer(run)
@@ -218,6 +230,7 @@ FIGURES = [
     ("loop_gain_db", "loop_gain", None), ("ugf_khz", "ugf", 1e-3), ("gm_us", "gm", 1e6), ("gm_held_us", "gm_held", 1e6),
     ("go_ns", "go", 1e9), ("go_held_ns", "go_held", 1e9), ("out_min_v", "out_min", 1), ("out_max_v", "out_max", 1),
     ("if0_fa", "if0", 1e15), ("n_vt_mv", "n_vt", 1e3), ("i_leak_fa", "i_leak", 1e15), ("m1_rms_fa", "m1_rms", 1e15),
+    ("v_p_mv", "v_p", 1e3), ("m1_strong_rms", "m1_strong_rms", 1), ("m1_strong_points", "m1_strong_points", 1),
     ("g_sw_us", "g_sw", 1e6), ("follow_gain", "follow_gain", 1), ("follow_offset_v", "follow_offset", 1),
     ("buf_tau_ns", "buf_tau", 1e9), ("buf_slew_rise_vus", "buf_slew_rise", 1e-6), ("buf_slew_fall_vus", "buf_slew_fall", 1e-6),
 ]

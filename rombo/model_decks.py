@@ -5,6 +5,8 @@ import re
 FREQ_CAP = 1e3
 M1_FORWARD_FA = (-16, -8, -4, -2, -1, 0, 1)
 M1_REVERSE_SHARE = (0.3, 0.5, 0.7)
+M1_STRONG_FA = (-1e4, -1e5, -1e6, -3e6, -1e7, -3e7, -1e8)
+M1_STRONG_RAMP = 10
 SWITCH_NA = (-10, 10)
 
 PREAMBLE = """\
@@ -183,11 +185,12 @@ wrdata {table} loop_mag loop_deg
 """
 
 
-def injection_deck(header, netlist, currents_fa, settle="0", prefix="m1", tight=True, ramp=0):
+def injection_deck(header, netlist, currents_fa, settle="0", prefix="m1", tight=True, ramp=0, levels=False):
     """Operating points of the closed-loop channel with bench currents into INN.
 
     With ramp > 0 each current is reached by a DC sweep from zero in that many steps, for
-    currents large enough that an operating point from scratch may not converge."""
+    currents large enough that an operating point from scratch may not converge. With levels,
+    V(INN) - VCM is printed as well."""
     lines = [".control", "set num_threads=1", "optran 1 1 1 0 0 0"]
     if tight:
         lines += ["* INN carries femtoamperes, so the current and voltage tolerances are tightened",
@@ -197,9 +200,13 @@ def injection_deck(header, netlist, currents_fa, settle="0", prefix="m1", tight=
         if ramp:
             lines += [f"dc iinj 0 {amps:.6g} {amps / ramp:.6g}",
                       f"let {prefix}_v{index} = (v(out)-v(xamp.inn))[{ramp}]"]
+            level = f"(v(xamp.inn)-v(vcm))[{ramp}]"
         else:
             lines += [f"alter iinj dc = {amps:.6g}", "op", f"let {prefix}_v{index} = v(out)-v(xamp.inn)"]
+            level = "v(xamp.inn)-v(vcm)"
         lines += [f"let {prefix}_i{index} = {amps:.6g}", f"print {prefix}_i{index} {prefix}_v{index}"]
+        if levels:
+            lines += [f"let {prefix}_n{index} = {level}", f"print {prefix}_n{index}"]
     lines += [".endc", ".end", ""]
     extra = "* bench current into INN\niinj 0 xamp.inn dc 0\n"
     return channel(header, netlist, "M1 law from currents into INN", settle=settle, extra=extra) + "\n".join(lines)

@@ -90,6 +90,65 @@ def fit_m1_law(volts, injected, n_vt_range=(0.005, 0.2), each_sign=2):
     return {"if0": float(if0), "n_vt": float(n_vt), "leakage": float(leakage), "rms": rms}
 
 
+def m1_inversion(volts, n_vt, v_p):
+    """M1's terminal function of a level above VCM, ln^2(1 + exp(x/2)) as in EKV, scaled so that it
+    runs as exp(volts / n_vt) in weak inversion and its slope at VCM is exactly 1 / n_vt."""
+    x = (np.asarray(volts, dtype=float) - v_p) / n_vt
+    x_rest = -v_p / n_vt
+    slope_rest = np.log1p(np.exp(x_rest / 2)) / (1 + np.exp(-x_rest / 2))
+    return np.logaddexp(0, x / 2) ** 2 / slope_rest
+
+
+def fit_m1_pinch(volts, injected, if0, n_vt, inn=None, v_p_range=(0.05, 2.0), held=10e-3):
+    """Level above VCM at which M1 leaves weak inversion, from currents drawn out of INN large enough
+    that OUT stands hundreds of millivolts above it. IF0 and n*VT come from the weak-inversion fit.
+
+    volts is V(OUT) - V(INN) and inn is V(INN) - VCM (zero if not given). A point where INN is off
+    VCM by more than held has run the OTA out of its range, and is left out."""
+    volts = np.asarray(volts, dtype=float)
+    injected = np.asarray(injected, dtype=float)
+    inn = np.zeros_like(volts) if inn is None else np.asarray(inn, dtype=float)
+    if volts.size != injected.size or volts.size != inn.size:
+        raise FitError("the strong-inversion fit needs as many voltages as currents")
+    if not (np.all(np.isfinite(volts)) and np.all(np.isfinite(injected)) and np.all(np.isfinite(inn))):
+        raise FitError("the strong-inversion points hold a non-finite value")
+    keep = np.abs(inn) <= held
+    volts, injected, inn = volts[keep], injected[keep], inn[keep]
+    if volts.size < 4:
+        raise FitError(f"only {volts.size} strong-inversion points keep INN within {held * 1e3:g} mV of VCM, four are needed")
+    if np.any(volts <= 0) or np.any(injected >= 0):
+        raise FitError("the strong-inversion points must draw current out of INN with OUT above it")
+    through = -injected
+    out = inn + volts
+    top = int(np.argmax(volts))
+    if if0 * (math.exp(min(out[top] / n_vt, 700.0)) - math.exp(inn[top] / n_vt)) < 2 * through[top]:
+        raise FitError("the strong-inversion points do not leave the exponential law, so they cannot place the pinch-off")
+
+    def error(v_p):
+        law = if0 * (m1_inversion(out, n_vt, v_p) - m1_inversion(inn, n_vt, v_p))
+        return float(np.sum(np.log(law / through) ** 2))
+
+    grid = np.linspace(*v_p_range, 400)
+    errors = np.array([error(v_p) for v_p in grid])
+    best = int(np.argmin(errors))
+    if best in (0, grid.size - 1):
+        raise FitError(f"the pinch-off level runs to the edge of its range ({grid[best]:.3f} V)")
+    low, high = grid[best - 1], grid[best + 1]
+    ratio = (math.sqrt(5) - 1) / 2
+    for _ in range(80):
+        inner_low = high - ratio * (high - low)
+        inner_high = low + ratio * (high - low)
+        if error(inner_low) < error(inner_high):
+            high = inner_high
+        else:
+            low = inner_low
+    v_p = (low + high) / 2
+    rms = math.sqrt(error(v_p) / volts.size)
+    if rms > 0.25:
+        raise FitError(f"the strong-inversion law misses the points by {100 * rms:.0f} % rms")
+    return {"v_p": float(v_p), "rms": rms, "points": int(volts.size)}
+
+
 def sine_amplitude(t, y, frequency, periods=None):
     """Amplitude of the sine at frequency in y, fitted over the last whole periods with an offset and a drift."""
     t = np.asarray(t, dtype=float)

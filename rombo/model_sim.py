@@ -15,7 +15,7 @@ SOURCES = {
 # bench values, the same in every deck and at every corner
 BENCH = {"vcm": 2.4, "c_dl": 1.5e-9, "r_leak": 1e9}
 
-CHANNEL_KEYS = ["c1", "c3", "c_in", "c_p", "c_mid", "c_l", "gm", "go", "out_min", "out_max", "if0", "n_vt", "i_leak", "g_sw"]
+CHANNEL_KEYS = ["c1", "c3", "c_in", "c_p", "c_mid", "c_l", "gm", "go", "out_min", "out_max", "if0", "n_vt", "v_p", "i_leak", "g_sw"]
 FRONT_KEYS = ["follow_gain", "follow_offset", "buf_tau", "buf_slew_rise", "buf_slew_fall"]
 
 

@@ -4,7 +4,8 @@ import numpy as np
 import pytest
 
 from rombo import model
-from rombo.model_fit import FitError, decay_time, fit_m1_law, log_errors, log_values, loop_gain, sine_amplitude
+from rombo.model_fit import (FitError, decay_time, fit_m1_law, fit_m1_pinch, log_errors, log_values, loop_gain, m1_inversion,
+                             sine_amplitude)
 
 CASES = Path(__file__).parent / "cases" / "model"
 
@@ -39,6 +40,46 @@ def test_m1_fit_needs_both_signs():
     forward = volts > 0
     with pytest.raises(FitError):
         fit_m1_law(volts[forward], currents[forward])
+
+
+def m1_strong_curve():
+    rows = np.loadtxt(CASES / "m1_strong_curve.txt")
+    return rows[:, 1], rows[:, 0]
+
+
+def test_m1_inversion_is_the_exponential_in_weak_inversion():
+    volts = np.array([-0.1, -0.03, 0.0, 0.03, 0.05])
+    assert m1_inversion(volts, 0.026, 0.32) == pytest.approx(np.exp(volts / 0.026), rel=0.01)
+    slope = (m1_inversion(1e-6, 0.026, 0.32) - m1_inversion(-1e-6, 0.026, 0.32)) / 2e-6
+    assert slope == pytest.approx(1 / 0.026, rel=1e-6)
+
+
+def test_m1_pinch_fit_recovers_the_level():
+    volts, currents = m1_strong_curve()
+    fit = fit_m1_pinch(volts, currents, 11e-15, 0.026)
+    assert fit["v_p"] == pytest.approx(0.32, abs=2e-3)
+    assert fit["rms"] < 1e-3
+
+
+def test_m1_pinch_fit_refuses_a_doubled_if0():
+    volts, currents = m1_strong_curve()
+    with pytest.raises(FitError):
+        fit_m1_pinch(volts, currents, 22e-15, 0.026)
+
+
+def test_m1_pinch_fit_refuses_a_swapped_sign():
+    volts, currents = m1_strong_curve()
+    with pytest.raises(FitError):
+        fit_m1_pinch(-volts, currents, 11e-15, 0.026)
+    with pytest.raises(FitError):
+        fit_m1_pinch(volts, -currents, 11e-15, 0.026)
+
+
+def test_m1_pinch_fit_refuses_weak_inversion_alone():
+    volts, currents = m1_curve()
+    forward = volts > 0
+    with pytest.raises(FitError):
+        fit_m1_pinch(volts[forward], currents[forward], 12.5e-15, 0.027)
 
 
 def test_sine_amplitude_over_whole_periods():
@@ -101,3 +142,23 @@ def test_missing_or_garbled_block_run_fails(case):
 
 def test_failed_block_run_is_seen():
     assert log_errors((CASES / "block_failed.log").read_text())
+
+
+WEAK = {"if0": 11e-15, "n_vt": 0.026, "i_leak": 0.0}
+
+
+def test_strong_inversion_block_run():
+    found = model.strong_inversion(Replay("block_strong_good.log"), WEAK)
+    assert found["v_p"] == pytest.approx(0.32, abs=2e-3)
+
+
+def test_strong_inversion_leaves_out_a_point_at_the_rail():
+    found = model.strong_inversion(Replay("block_strong_rail.log"), WEAK)
+    assert found["v_p"] == pytest.approx(0.32, abs=2e-3)
+    assert found["m1_strong_points"] == 6
+
+
+@pytest.mark.parametrize("case", ["block_strong_missing.log", "block_strong_garbled.log", "block_failed.log"])
+def test_missing_or_garbled_strong_inversion_run_fails(case):
+    with pytest.raises(FitError):
+        model.strong_inversion(Replay(case), WEAK)

@@ -117,7 +117,7 @@ On a fresh machine with the tools below, from the repository's root:
 | `make crossings` | the shortest bench of each block at the crossings, outside CI; writes doc/crossings.rst |
 | `make model-records` | fits the model at each corner and runs its multi-second records, outside CI; writes doc/model_records.rst |
 | `make seq-flow` | the sequencer through the OpenROAD flow on its own, and doc/rf_seq_layout.png |
-| `make datasheet-runs` | the schematic runs of every bench that a row uses, and the model at each corner, for the datasheet |
+| `make datasheet-runs` | the schematic runs of every bench that a row uses, for the datasheet |
 | `make datasheet` | after `make signoff` and `make datasheet-runs`: writes doc/datasheet_figures.rst and the datasheet's curves |
 
 The project needs ngspice 45, Magic and KLayout, Yosys with read_slang, Icarus Verilog 12 or
