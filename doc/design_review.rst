@@ -51,7 +51,7 @@ Findings
        operating points of the extracted channel with femtoamperes injected into INN.
      - model (hp_hz), make model-records
      - The model's corner is within 4 % of the transistors' at every corner. Its +10 mV
-       recovery takes 37.5 s against 24.5 s on transistors at tt. The transistors' upward slope
+       recovery takes 37.4 s against 24.5 s on transistors at tt. The transistors' upward slope
        of 0.077 V/s needs about 15 fA through C3 against the fitted IF0 of 11 fA. The model
        leaves out junction and switch leakage with 1.9 V across the chain, which may make up
        the rest; that is not shown (Model records).

@@ -11,6 +11,15 @@ from pathlib import Path
 HEADER = ["row", "where", "value", "unit", "netlist"]
 TYPICAL = "tt"
 
+# figures and benches that are no circuit simulation, named for what they judge
+BENCH_VIEWS = {
+    "model.gain_delta_db": "model against extracted",
+    "model": "model",
+    "seq_bench": "RTL and gate level",
+    "seq_reset": "RTL and gate level",
+    "seq_flow": "routed sequencer",
+}
+
 
 class RunError(Exception):
     pass
@@ -137,9 +146,10 @@ def table(rows, views, hidden=()):
             summary = summaries.get(row["name"])
             if summary is None:
                 continue
+            label = BENCH_VIEWS.get(row["figure"], BENCH_VIEWS.get(row["figure"].split(".")[0], view))
             lines += [f"   * - {row['about'] if first else ''}",
                       f"     - {limit_text(row) if first else ''}",
-                      f"     - {view}",
+                      f"     - {label}",
                       f"     - {number(summary.least)}",
                       f"     - {number(summary.typical)}",
                       f"     - {number(summary.greatest)}",

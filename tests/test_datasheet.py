@@ -46,8 +46,9 @@ def test_table_lists_each_view_and_leaves_out_stretch_rows(tmp_path):
           "-o", str(output)])
     text = output.read_text()
     assert "noise, stretch" not in text
-    # the schematic run holds gain alone, the extracted one the model's own gain row too
-    assert text.count("- extracted") == 2 and text.count("- schematic") == 1
+    # each run holds gain, and the extracted one the model's own gain row too
+    assert text.count("- extracted") == 1 and text.count("- schematic") == 1
+    assert text.count("     - model\n") == 1
     assert "45 to 47 dB" in text and "45.84" in text
     # a row that no run measured is listed, with no figures
     assert "model against transistors" in text and "- none" in text
@@ -80,3 +81,12 @@ def test_corner_plot_needs_every_corner_and_its_samples(tmp_path):
         hp_corner(CASES / "good.csv", tmp_path / "hp.png")
     with pytest.raises(RunError):
         gain_phase(CASES, tmp_path / "gain.png")
+
+
+def test_a_logic_row_is_named_for_its_bench(tmp_path):
+    output = tmp_path / "figures.rst"
+    main(["--config", str(CASES / "rows.toml"), "--view", "extracted", str(CASES / "good.csv"),
+          "-o", str(output)])
+    text = output.read_text()
+    block = text[text.index("sequencer bench"):]
+    assert "- RTL and gate level" in block and "- extracted" not in block

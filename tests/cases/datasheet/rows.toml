@@ -28,3 +28,9 @@ figure = "model.gain_db"
 min = 45
 max = 47
 unit = "dB"
+
+[[spec]]
+name = "logic_bench"
+about = "sequencer bench"
+figure = "seq_bench.failures"
+max = 0

@@ -1,0 +1,361 @@
+Rombo-front datasheet
+=====================
+
+Rombo-front is a four-channel multiplexed front end for extracellular neural recording on IHP
+SG13G2. Each channel couples its electrode through C1 (40 pF) into a folded-cascode OTA with
+C3 (200 fF) in feedback, for a midband gain of 200 (46 dB). The high-pass corner, 0.1 to 1 Hz,
+is set by the pseudo-resistor M1 across C3. A shared bias loop holds the gate of every M1 at a
+voltage that cancels the threshold, so the corner does not follow the MOS corner and needs no
+trim. A load capacitor on each output sets the low-pass corner near 10 kHz. Source followers
+and row switches put one channel at a time on a column line, and a unity-gain buffer drives the
+ADC's 10 pF sample capacitor. A sequencer of sg13g2_stdcell logic scans the four channels at the
+565 kHz sample clock and marks each frame with SYNC. A SETTLE input closes a switch across C3 in
+every channel, to bring the channels to their operating point at power-up and after an
+overload.
+
+The analog blocks use sg13_hv MOS at 3.0 to 3.6 V, the logic runs at 1.2 V. One channel
+(rf_amp) and the bias loop (rf_bias) are drawn. The follower, the buffer and the sequencer are
+simulated from their netlists.
+
+Block diagram
+-------------
+
+::
+
+                VDDA 3.3 V                                   VDDD 1.2 V
+   IR (0.5 uA) ─►┌──────────┐ VG, S2, VBN, VBP, VBNC, VBPC  CLK ─►┌────────┐ SYNC ─►
+   I1 (30 pA)  ─►│ rf_bias  ├─────────┬──────────┐    RST_N ─►│ rf_seq │
+   VCM (2.4 V) ─►│          │ SETN,   │          │            └───┬────┘
+   SETTLE      ─►└──────────┘ SETP    │          │                │ SEL1..4
+                                      ▼          ▼                ▼
+   IN1 ─electrode─►┌────────┐ OUT1 ┌──────────┐   :
+                   │ rf_amp ├─────►│rf_follow ├───┼──── COL ───┌────────┐ AOUT
+                   └────────┘      └──────────┘   :            │ rf_buf ├────► 10 pF
+   IN2..IN4 ─────► three more channels, the same ─┘            └────────┘
+
+.. list-table:: Blocks
+   :header-rows: 1
+
+   * - Block
+     - Contents
+   * - rf_bias
+     - gate-bias loop of M1 and M2 with amplifier A, bias lines of the OTA, SETTLE level shifter
+   * - rf_amp
+     - C1, C3, M1, the folded-cascode OTA, the SETTLE switch and the load capacitor
+   * - rf_follow
+     - nMOS and switched pMOS followers, column switch, level shifter of the select
+   * - rf_buf
+     - two-stage Miller buffer in unity gain
+   * - rf_seq
+     - two-bit scan counter and one-hot select decoder, SystemVerilog
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Level
+     - Use
+   * - VDDA
+     - supply
+     - 3.0 to 3.6 V
+     - analog, sg13_hv MOS
+   * - VDDD
+     - supply
+     - 1.08 to 1.32 V
+     - logic and level-shifter inputs
+   * - VSS
+     - ground
+     - 0 V
+     - one ground for both supplies
+   * - IN1 to IN4
+     - input
+     - AC
+     - recording electrodes, coupled by C1
+   * - VCM
+     - input
+     - 2.4 V
+     - reference electrode, OTA common mode, n-well of M1 and M2
+   * - IR
+     - input
+     - 0.5 uA, proportional to absolute temperature
+     - into the bias loop's reference diode
+   * - I1
+     - input
+     - 30 pA, proportional to absolute temperature
+     - drawn from the gate line of M1 and M2
+   * - SETTLE
+     - input
+     - 1.2 V logic
+     - high closes the switch across C3 in every channel
+   * - CLK
+     - input
+     - 1.2 V logic
+     - 565 kHz sample clock
+   * - RST_N
+     - input
+     - 1.2 V logic
+     - reset, active low
+   * - SYNC
+     - output
+     - 1.2 V logic
+     - high for one clock period after channel 4's slot
+   * - AOUT
+     - output
+     - 1.2 to 2.6 V
+     - multiplexed output into a 10 pF sample capacitor through 100 ohm
+
+Operating conditions
+--------------------
+
+Every figure below holds over these conditions, which the three sign-off corners span.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - MOS
+     - VDDA
+     - VDDD
+     - Temperature
+     - Resistors and capacitors
+   * - tt
+     - typical
+     - 3.3 V
+     - 1.2 V
+     - 37 C
+     - typical
+   * - ss_cold
+     - slow
+     - 3.0 V
+     - 1.08 V
+     - 0 C
+     - worst case (wcs)
+   * - ff_hot
+     - fast
+     - 3.6 V
+     - 1.32 V
+     - 50 C
+     - best case (bcs)
+
+Rows that depend on temperature are also run at 0, 37 and 50 C at each corner. Mismatch rows use
+16 samples with fixed seeds. The crossings of MOS, passive, supply and temperature corners that
+these leave out (ff with wcs passives, ss with bcs, sf and fs, ff at 3.0 V) were run outside
+sign-off and are listed in Crossings.
+
+Sequencer timing
+----------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+   * - Clock
+     - 565 kHz, rising edge active
+   * - Slot
+     - one clock period, 1.77 us, channel k in slot k
+   * - Frame
+     - four slots, 7.08 us
+   * - SYNC
+     - rises on the edge that ends channel 4's slot and falls one period later
+   * - Reset
+     - RST_N low selects channel 1 and holds SYNC low. The first rising edge after release keeps
+       channel 1 and starts the count.
+
+The selects change on one clock edge, and the level shifters open a row switch faster than they
+close one, so two channels never share the column (9.7 to 13.7 ns break before make over the
+crossings). SETTLE is not driven by the sequencer. The system raises it at power-up and after an
+overload, and should hold it for at least 20 ms after the supplies are up.
+
+Performance
+-----------
+
+Each row of the specification is given for each view in which it was run. The extracted view
+simulates rf_amp and rf_bias from their layouts, extracted with capacitance only, and the other
+blocks from their netlists. The schematic view simulates every block from its netlist, with no
+wire load on the drawn blocks. The model view is the real-number SystemVerilog model with its
+parameters fitted at the same corner from transistor block runs, which use the extracted core.
+Least and greatest are taken over the three corners, the temperatures and the mismatch samples
+of the row, and typical is the value at tt and 37 C. The last column counts the values.
+
+The extracted and model figures come from ``signoff run signoff/rombo_front.toml``, in which the
+bench model fits and runs the model at each corner. The schematic figures come from ``signoff sim
+signoff/rombo_front.toml BENCH --schematic`` on each bench that a row uses (``make
+datasheet-runs``). The table is written by ``make datasheet``. The model's rows are its
+midband gain and high-pass corner, given under the gain and corner rows, and its gain against the
+transistors' (model_gain).
+
+.. include:: datasheet_figures.rst
+
+The sequencer's rows are held at one corner, since its benches simulate or time their own
+corners. seq_bench and seq_reset run in Icarus on the RTL and on the synthesised gate-level
+netlist, and both print 0. seq_flow takes rf_seq through the kit's stock OpenROAD flow to a
+routed block of 30 cells on a 90.72 by 96.39 um die, and times it once with the slow Liberty
+(1.08 V, 125 C) and once with the fast one (1.32 V, -40 C), each with a 5 % derate and 11 % of
+wiring RC either way. The worst setup slack is 1237.8 ns (slow) and the worst hold slack 0.128 ns
+(fast), with no routing, antenna or layout-rule violation. The kit's chip-level density and
+coverage rules (15 markers) are left to the chip's fill.
+
+Supply power is 0.507 mW at tt (frontend_tran, extracted core), with both supplies counted over
+whole frames. The drawn cells take 0.057 mm2 a channel (rf_amp, 192.2 by 295.4 um) and
+0.023 mm2 for the bias loop (rf_bias, 168.2 by 137.9 um), 0.25 mm2 for four channels and the
+loop. The follower, the buffer and the sequencer are not drawn.
+
+Curves
+------
+
+Gain and phase from the electrode to OUT, extracted core, at each corner (amp_ac):
+
+.. image:: gain_phase.png
+
+Input-referred noise density, extracted core, at each corner (amp_noise, an estimate from
+.noise):
+
+.. image:: noise_density.png
+
+High-pass corner against temperature at each corner, and over 16 mismatch samples at 0 and 50 C,
+extracted core (amp_ac):
+
+.. image:: hp_corner.png
+
+AOUT on the sample capacitor over two frames at tt, with the four channel outputs and the clock
+and SYNC (frontend_tran, extracted core):
+
+.. image:: aout_frame.png
+
+Overload recovery of OUT after a +/-10 mV electrode step, with and without a 20 ms SETTLE
+pulse, at tt: the model over 60 s (solid) and the extracted transistors over 3 s (dashed, the
+overload bench), from ``make model-records`` (Model records):
+
+.. image:: overload.png
+
+Layout of rf_amp and rf_bias, and the routed sequencer:
+
+.. image:: rf_amp_layout.png
+   :width: 32%
+
+.. image:: rf_bias_layout.png
+   :width: 32%
+
+.. image:: rf_seq_layout.png
+   :width: 32%
+
+Design choices
+--------------
+
+Thick-oxide MOS
+   INN carries only M1's current, IF0, which is 4 to 19 fA. The OTA's input pair has 1600 um2 of
+   gate on INN. In the kit's models an sg13_lv device of that area draws 148 to 2937 nA of gate
+   current at 1.2 V over the corners, and an sg13_hv device under 0.02 fA at the full supply
+   (gate_leak). Every analog device is therefore sg13_hv, which also gives the 3.3 V headroom
+   for a 1.2 V swing below VCM.
+
+cap_cmim for C1, C3 and the load
+   The MIM capacitor is linear and its ratio tracks, so the gain C1/C3 is 45.8 to 45.9 dB over
+   every corner. Every capacitor is built from plates of at most 30 um, because the kit's Magic
+   generator clamps larger plates without failing.
+
+rhigh for R
+   R carries IR and sets R*IR, about 2 VT, in the exponent of M1's conductance. rhigh gives
+   100 kohm in two 1/34.5 um segments with 0.6 % mismatch. Its sheet corner (wcs against bcs)
+   sets the ends of the corner's spread, so the corner is centred over the crossings of MOS and
+   passive corners.
+
+Threshold-cancelling bias
+   M2 is twenty units of 1/2 um in parallel, carrying I1, and M1 is twenty of the same units in
+   series. Amplifier A holds M1 at VCM with M2's source R*IR above it, and both share one n-well
+   on VCM. In weak inversion with a common bulk the threshold and the slope factor drop out, and
+   R_M1 = 400 * VT * exp(R*IR/VT) / I1, whatever the MOS corner. With the well on VCM the inner
+   diffusions of the series M1 carry no bias and no leakage. The IR copy into R is cascoded and
+   drawn at 2/40 um for a mismatch sigma of 0.4 %.
+
+Fast settle
+   SETTLE is level-shifted in rf_bias and drives a 0.73/0.4 um PMOS switch across C3 in every
+   channel, with a charge-cancelling dummy on INN. While SETTLE is high the OTA holds INN and OUT
+   together, so a channel starts at its operating point within milliseconds rather than the
+   tens of seconds that M1 alone takes to recover upward.
+
+Voltage plan
+   VCM is 2.4 V, so the NMOS input pair and the folded cascode have room, and OUT rests at VCM
+   and swings down only. Positive electrode steps move OUT down by 200 times the step. M1 pulls
+   an output 0.3 V above VCM back to within 50 mV in 67 ms (pullback, extracted core, tt), so
+   no signal level is placed there. The
+   column sits about 0.2 V above OUT, and AOUT spans 1.2 to 2.6 V.
+
+Limits not met
+--------------
+
+The offset across M1 20 ms after SETTLE is released (chan_start, at most 1 mV) is missed on the
+extracted channel, with 2.26 mV at best (ss_cold, 50 C) and 4.67 mV at worst (ff_hot, 0 C). On
+the schematic it is 0.14 to 0.94 mV, so the drawn channel adds about 3 mV to the release step,
+by a cause not isolated yet. M1 then removes the offset with its own time constant of 0.3 to
+1 s. The three attempts are recorded in Design failures, Fast settle.
+
+The stretch rows are not met: noise is 4.2 to 4.4 uV against 4 uV, and the high-pass corner
+spans 0.160 to 0.613 Hz over the corners against a window of 0.183 to 0.548 Hz.
+
+Model
+-----
+
+model/rf_channel_model.sv is a real-number SystemVerilog model of one channel, solved by backward
+Euler at a fixed step in Icarus. It contains the electrode's double layer and leak, C1, C3, the
+parasitics on IN and INN, the OTA as a transconductance with its output conductance and load,
+the output's limits, M1 as two halves referred to the n-well on VCM, and the SETTLE switch as a
+conductance across C3. With INN at VCM and OUT less than about 0.3 V above it, M1 follows
+I = IF0 * (exp((V(OUT) - V(INN))/(n*VT)) - 1). Above its pinch-off level v_p it leaves weak
+inversion in the EKV form, as the transistors do in a downward overload. model/rf_front_model.sv adds four channels, the followers'
+gain and shift, the row switches driven by rtl/rf_seq.sv itself, and the buffer's time constant
+and slew into the sample capacitor.
+
+The bench model takes every parameter from transistor block runs at the corner it is run at, on
+the extracted core. C1, C3 and the load are simulated at the corner's capacitor models. IF0 and
+n*VT come from operating points of the closed channel with femtoamperes injected into INN, and
+v_p from currents of 10 pA to 100 nA drawn out of INN. The
+OTA's transconductance and output conductance come from the loop gain by the Tian probe, and the
+follower and buffer from their own runs. The model's gain is then compared with the transistors'
+closed-loop AC run of the same bench.
+
+.. list-table:: Model against the extracted transistors (bench model)
+   :header-rows: 1
+
+   * - Corner
+     - IF0
+     - n*VT
+     - Model gain
+     - Transistor gain
+     - Model corner
+     - Transistor corner
+   * - tt
+     - 11.08 fA
+     - 26.05 mV
+     - 45.797 dB
+     - 45.858 dB
+     - 0.334 Hz
+     - 0.346 Hz
+   * - ss_cold
+     - 5.25 fA
+     - 23.49 mV
+     - 45.780 dB
+     - 45.836 dB
+     - 0.157 Hz
+     - 0.160 Hz
+   * - ff_hot
+     - 18.51 fA
+     - 26.92 mV
+     - 45.804 dB
+     - 45.867 dB
+     - 0.601 Hz
+     - 0.606 Hz
+
+The model leaves out the electrode's series resistor, the OTA's slew and second pole, noise, the
+charge that the SETTLE switch leaves on release, the bias loop's dynamics, junction and gmin
+leakage in M1, and mismatch. Its multi-second records of the high-pass corner and of the
+overload recovery are in Model records, which compares them with the transistor overload bench
+where both exist. The model's upward recovery from +10 mV is slower than the transistors' (37.4 s
+against 24.5 s at tt, extrapolated on the transistors). After -10 mV the transistors undershoot
+to 0.32 V below rest and the model to 0.16 V, and the model recovers in 4.5 s against 3.1 s.
+Both differences are described in Design failures, Model.

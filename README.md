@@ -65,7 +65,7 @@ with its least, typical and greatest value in each view.
 | High-pass corner, 16 mismatch samples at 0 and 50 C | 0.1 to 1 Hz | | | lowest 0.138 Hz (0 C) | highest 0.691 Hz (50 C) | | amp_ac |
 | Low-pass corner | at least 7.5 kHz | 10.17 kHz | 10.00 kHz | 8.98 kHz | 11.24 kHz | | amp_ac |
 | Input-referred noise, 1 Hz to 10 kHz (estimate from .noise) | at most 6 uV | 4.33 uV | 4.39 uV | 4.18 uV | 4.42 uV | | amp_noise |
-| Output error 1.5 us after a channel switch | at most 0.5 mV | 0.0038 mV | 0.0053 mV | 0.0064 mV | 0.0040 mV | | frontend_tran |
+| Output error 1.5 us after a channel switch | at most 0.5 mV | 0.0039 mV | 0.0054 mV | 0.0064 mV | 0.0040 mV | | frontend_tran |
 | Slots carrying their own channel, two frames | 8 | 8 | 8 | 8 | 8 | | frontend_tran |
 | Smallest step between adjacent channels at AOUT | at least 1 V | 1.115 V | 1.106 V | 1.104 V | 1.107 V | | frontend_tran |
 | Supply power, both supplies | at most 1.3 mW | 0.507 mW | 0.507 mW | | | | frontend_tran |
