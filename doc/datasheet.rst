@@ -169,7 +169,8 @@ Sequencer timing
 The selects change on one clock edge, and the level shifters open a row switch faster than they
 close one, so two channels never share the column (9.7 to 13.7 ns break before make over the
 crossings). SETTLE is not driven by the sequencer. The system raises it at power-up and after an
-overload, and should hold it for at least 20 ms after the supplies are up.
+overload. At power-up it must stay high until the bias loop has started, 2.5 to 2.7 ms after the
+supply ramp (bias_start, extracted core). chan_start releases it 9 ms after the ramp.
 
 Performance
 -----------
