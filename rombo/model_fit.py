@@ -36,6 +36,25 @@ def log_errors(text):
     return [line.strip() for line in text.split("\n") if LOG_ERRORS.search(line)]
 
 
+def minimum(error, grid, at_edge):
+    """The argument of error's least value, found on the grid, then by golden section between
+    the neighbours of the best grid point. A best point on the grid's edge is an error."""
+    errors = np.array([error(x) for x in grid])
+    best = int(np.argmin(errors))
+    if best in (0, grid.size - 1):
+        raise FitError(at_edge(grid[best]))
+    low, high = grid[best - 1], grid[best + 1]
+    ratio = (math.sqrt(5) - 1) / 2
+    for _ in range(80):
+        inner_low = high - ratio * (high - low)
+        inner_high = low + ratio * (high - low)
+        if error(inner_low) < error(inner_high):
+            high = inner_high
+        else:
+            low = inner_low
+    return (low + high) / 2
+
+
 def m1_law(volts, if0, n_vt):
     """Current from OUT to INN through M1 for V(OUT) - V(INN)."""
     return if0 * (np.exp(np.asarray(volts) / n_vt) - 1.0)
@@ -62,23 +81,8 @@ def fit_m1_law(volts, injected, n_vt_range=(0.005, 0.2), each_sign=2):
         residual = injected - design @ coefficients
         return float(np.sum(residual ** 2)), coefficients
 
-    grid = np.geomspace(*n_vt_range, 400)
-    errors = np.array([solve(n_vt)[0] for n_vt in grid])
-    best = int(np.argmin(errors))
-    if best in (0, grid.size - 1):
-        raise FitError(f"n*VT runs to the edge of its range ({grid[best] * 1e3:.1f} mV)")
-
-    # golden section between the neighbours of the best grid point
-    low, high = grid[best - 1], grid[best + 1]
-    ratio = (math.sqrt(5) - 1) / 2
-    for _ in range(80):
-        inner_low = high - ratio * (high - low)
-        inner_high = low + ratio * (high - low)
-        if solve(inner_low)[0] < solve(inner_high)[0]:
-            high = inner_high
-        else:
-            low = inner_low
-    n_vt = (low + high) / 2
+    n_vt = minimum(lambda n_vt: solve(n_vt)[0], np.geomspace(*n_vt_range, 400),
+                   lambda edge: f"n*VT runs to the edge of its range ({edge * 1e3:.1f} mV)")
     error, (if0, leakage) = solve(n_vt)
 
     rms = math.sqrt(error / volts.size)
@@ -128,21 +132,8 @@ def fit_m1_pinch(volts, injected, if0, n_vt, inn=None, v_p_range=(0.05, 2.0), he
         law = if0 * (m1_inversion(out, n_vt, v_p) - m1_inversion(inn, n_vt, v_p))
         return float(np.sum(np.log(law / through) ** 2))
 
-    grid = np.linspace(*v_p_range, 400)
-    errors = np.array([error(v_p) for v_p in grid])
-    best = int(np.argmin(errors))
-    if best in (0, grid.size - 1):
-        raise FitError(f"the pinch-off level runs to the edge of its range ({grid[best]:.3f} V)")
-    low, high = grid[best - 1], grid[best + 1]
-    ratio = (math.sqrt(5) - 1) / 2
-    for _ in range(80):
-        inner_low = high - ratio * (high - low)
-        inner_high = low + ratio * (high - low)
-        if error(inner_low) < error(inner_high):
-            high = inner_high
-        else:
-            low = inner_low
-    v_p = (low + high) / 2
+    v_p = minimum(error, np.linspace(*v_p_range, 400),
+                  lambda edge: f"the pinch-off level runs to the edge of its range ({edge:.3f} V)")
     rms = math.sqrt(error(v_p) / volts.size)
     if rms > 0.25:
         raise FitError(f"the strong-inversion law misses the points by {100 * rms:.0f} % rms")
