@@ -192,9 +192,11 @@ tt, ss_cold and ff_hot. Figures marked schematic come from ``signoff sim`` with
      - A 0.8 ns step across the flops' clock inverters sent Newton to about 1e7 V, where PSP
        returns NaN, and ngspice retried from that iterate. Each clock edge is now a 2 ns and a
        0.5 ns ramp in series, whose corners hold the step near 0.1 ns while the flops switch.
-     - frontend_tran at every crossing (make crossings); seq_spice
-     - fixed: frontend_tran completes at sf_cold and at the sign-off corners, extracted and from
-       the schematic (Failures).
+     - frontend_tran at sf_cold (signoff sim crossings/crossings.toml frontend_tran --corner
+       sf_cold); seq_spice at ff_hot_3v0
+     - fixed: frontend_tran completes at sf_cold (settle_mv 0.0054) and at the sign-off
+       corners, extracted and from the schematic (Failures). make crossings was not run again,
+       so Crossings still shows the earlier stop at sf_cold.
    * - N1
      - With the common well on S2, the nineteen inner diffusions of the series M1 leaked 3.3 fA
        at tt (27 % of IF0) and 11.8 fA at ff_hot (57 %).
