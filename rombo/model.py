@@ -12,7 +12,7 @@ import numpy as np
 
 from . import model_decks as decks
 from . import model_sim
-from .measure import ac_corners
+from .measure import ac_corners, crossings
 from .model_fit import FitError, decay_time, fit_m1_law, fit_m1_pinch, log_errors, log_values, loop_gain, sine_amplitude
 from .spicedata import read_wrdata
 
@@ -162,11 +162,10 @@ def buffer(run):
 
 def _first(record, level, direction):
     t, v = record
-    index = np.nonzero((v - level) * direction >= 0)[0]
-    if index.size == 0 or index[0] == 0:
+    found = crossings(t, v, level, direction)
+    if (v[0] - level) * direction >= 0 or found.size == 0:
         raise FitError(f"the buffer output never crosses {level:.3f} V")
-    k = index[0]
-    return float(np.interp(level, sorted([v[k - 1], v[k]]), [t[k - 1], t[k]] if v[k] > v[k - 1] else [t[k], t[k - 1]]))
+    return float(found[0])
 
 
 def reference(run):

@@ -3,9 +3,8 @@
 import subprocess
 from pathlib import Path
 
-import numpy as np
-
 from .model_fit import FitError
+from .spicedata import read_wrdata
 
 SOURCES = {
     "channel": ["model/rf_channel_tb.sv", "model/rf_channel_model.sv"],
@@ -48,14 +47,9 @@ def run(image, parameters, stimulus, table, keys=CHANNEL_KEYS):
 
 def read_table(path):
     try:
-        with open(path) as handle:
-            names = handle.readline().split()
-            rows = np.loadtxt(handle, ndmin=2)
+        return read_wrdata(path)
     except ValueError as error:
-        raise FitError(f"{path}: unreadable model table ({error})") from None
-    if rows.shape[0] < 2 or rows.shape[1] != len(names) or not np.all(np.isfinite(rows)):
-        raise FitError(f"{path}: the model's table is short or garbled")
-    return {name: rows[:, index] for index, name in enumerate(names)}
+        raise FitError(f"unreadable model table: {error}") from None
 
 
 def write_parameters(path, parameters):
