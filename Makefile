@@ -2,7 +2,7 @@ SIGNOFF_CONFIG := signoff/rombo_front.toml
 CORNER ?= tt
 RUNS := build/signoff/rombo_front.sim.frontend_tran/spec/frontend_tran
 
-.PHONY: all build layout frontend test bench signoff crossings seq-flow model-records datasheet-runs datasheet clean
+.PHONY: all build layout frontend test bench signoff crossings hp-terms seq-flow model-records datasheet-runs datasheet clean
 
 all: build
 
@@ -38,6 +38,10 @@ signoff: build
 # shortest bench of each block at the crossings, outside CI; writes doc/crossings.rst
 crossings: build
 	python3 scripts/crossings.py
+
+# terms of the high-pass corner's spread, outside CI; writes doc/hp_terms.rst
+hp-terms: build
+	python3 scripts/hp_terms.py
 
 # long records of the real-number model, outside CI; writes doc/model_records.rst
 model-records: build
