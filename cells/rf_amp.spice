@@ -1,8 +1,10 @@
 .subckt rf_amp VDDA VSS IN VCM VG VBN VBP VBNC VBPC SETN SETP OUT FB
 
 * input pair
-XMI1 FOLDB INN TAIL VSS sg13_hv_nmos w=400u l=4u ng=20 $ 1600 um2 for flicker, 2 uA in weak inversion
-XMI2 FOLDA VCM TAIL VSS sg13_hv_nmos w=400u l=4u ng=20 $ matches XMI1
+* The pair sits in an isolated p-well on TAIL, inside an n-type isolation on VDDA. With its body
+* in the substrate, XMI1's gate-to-bulk capacitance (1.11 pF in weak inversion) coupled VSS into INN.
+XMI1 FOLDB INN TAIL TAIL sg13_hv_nmos w=400u l=4u ng=20 $ 1600 um2 for flicker, 2 uA in weak inversion
+XMI2 FOLDA VCM TAIL TAIL sg13_hv_nmos w=400u l=4u ng=20 $ matches XMI1
 XMT TAIL VBN VSS VSS sg13_hv_nmos w=16u l=2u ng=4 $ eight VBN units, 4 uA
 
 * folding sources and cascodes

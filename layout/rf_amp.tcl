@@ -128,8 +128,6 @@ rect m1 26.4 -0.3 26.8 0.3
 vwire m1 -4 1.51 5.49 0.6
 vwire m1 4 1.51 5.49 0.6
 vwire m1 25.5 1.51 5.49 0.6
-vwire m1 -4 10.51 13.98 0.6
-vwire m1 4 10.51 13.98 0.6
 vwire m1 -23.83 35.0 38.0 0.6
 vwire m1 23.83 35.0 38.0 0.6
 hwire m1 24.49 -1.5 1.5 0.6
@@ -177,6 +175,34 @@ hwire m3 $bus(xmpc1,g) -7.08 7.08 0.3
 hwire m3 $bus(xmi1a,s) $bus(xmi1a,x1) $bus(xmi2a,x2) 0.6
 hwire m3 $bus(xmi2b,s) $bus(xmi2b,x1) $bus(xmi1b,x2) 0.6
 trunk 30 [list $bus(xmt,d) $bus(xmi1b,s) $bus(xmi1a,s)]
+
+# isolbox of the input pair
+# The pair's guard rings tie its isolated p-well to TAIL, so its gate-to-bulk capacitance no
+# longer reaches the substrate. The n-well ring sits 0.62 um clear of the guard rings and of the
+# cascodes' rings below, and 0.64 um below the pmos cascodes' well, which it must not join:
+# Magic grows the written nBuLay over every n-well that touches the drawn one. Only the sides
+# are wide enough for a tap.
+rect dnwell -48.5 12.25 48.5 60.7
+rect pwell -47.1 13.05 47.1 59.95
+rect nwell -49.9 11.45 49.9 13.05
+rect nwell -49.9 59.95 49.9 61.0
+foreach side {-1 1} {
+    set x [expr {48.5 * $side}]
+    rect nwell [expr {$x - 1.4}] 13.05 [expr {$x + 1.4}] 59.95
+    rect hvnsd [expr {$x - 0.5}] 14.0 [expr {$x + 0.5}] 59.0
+    rect hvnsc [expr {$x - 0.25}] 14.25 [expr {$x + 0.25}] 58.75
+    rect m1 [expr {$x - 0.35}] 14.1 [expr {$x + 0.35}] 59.1
+}
+
+# ring to vdda, left at the first stack's source and right at the last stack's well ring
+vwire m1 -48.5 14.1 75.0 0.7
+hwire m1 74.65 -48.85 -46.0 0.7
+vwire m1 48.5 14.1 78.35 0.7
+hwire m1 78.0 45.3 48.85 0.7
+
+# guard rings to the tail
+vwire m1 0 [expr {$bus(xmi2b,s) - 0.3}] 24.49 0.6
+stack 0 $bus(xmi2b,s) {via1 via2}
 
 # mirror nodes
 trunk -4 [list $bus(xmn1,d) $bus(xmnc1,s)]
@@ -352,6 +378,17 @@ foreach j {0 1 2 3 4 5} {
     vwire m6 [expr {-78.9 + 31.56 * $j}] [expr {$c1top - 0.5}] [expr {$c1top + 1.0}] 1.64
 }
 hwire m6 [expr {$c1top + 1.6}] -79.72 79.72 2.0
+
+# shield under c1
+# An n-well on VCM under the whole array takes the bottom plates' capacitance off the substrate
+# without adding any to INN, since Metal5 sees the same 7.1 aF/um2 over the well as over the
+# substrate. A metal plate would add 10 (Metal1) to 67 aF/um2 (Metal4) to INN.
+rect nwell -95.4 129.5 95.4 291.8
+rect hvnsd -36.0 130.2 4.0 131.2
+rect hvnsc -35.8 130.45 3.8 130.95
+rect m1 -35.9 130.35 3.9 131.05
+stack -16 130.7 {via1 via2 via3}
+vwire m4 -16 112.1 131.0 0.6
 
 # load plates
 set cxl 66
