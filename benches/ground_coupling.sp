@@ -29,6 +29,12 @@ xelectrode tissue in electrode
 xbias vdda vddd vss ir vcm_bias settle vg s2 s2 vbn vbp vbnc vbpc setn setp rf_bias
 xamp vdda vss in vcm_amp vg vbn vbp vbnc vbpc setn setp out out rf_amp
 
+* Magic extracts no well junction, so the kit's models stand in for the two that the channel
+* adds: the input pair's isolbox (p-well on TAIL, isolation on VDDA, 97 x 48.45 um of nBuLay)
+* and the n-well under C1 on VCM (190.8 x 162.3 um), both over the substrate.
+xisolbox xamp.tail vdda vss isolbox w=97u l=48.45u
+xshield vcm_amp vss ddnwpsub w=190.8u l=162.3u
+
 * three more channels' M1 gate area on VG, so the loop carries four channels
 xm1b vcm vg vcm vcm sg13_hv_pmos w=1u l=40u
 xm1c vcm vg vcm vcm sg13_hv_pmos w=1u l=40u
