@@ -228,6 +228,36 @@ tt, ss_cold and ff_hot. Figures marked schematic come from ``signoff sim`` with
      - frontend_tran
      - worked round at the sign-off corners; the cause is R6's.
 
+Review of the drawn core
+------------------------
+
+Findings raised against the drawn and extracted core. Figures marked extracted come from
+``signoff sim signoff/rombo_front.toml BENCH --corner CORNER`` on the layouts of
+``make layout``, with rf_follow from its schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 20 16
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - D2
+     - INN had 439 fF of wiring to VSS (C1's Metal5 bottom plates over the substrate) and the
+       input device's gate-to-bulk capacitance (1.11 pF), since its body was the substrate.
+       VSS against VCM reached the input at -26.7 dB (tt, extracted).
+     - serious
+     - The input pair sits in an isolbox, its p-well on TAIL and its isolation on VDDA. C1
+       lies over an n-well on VCM. INN now has 32 fF of wiring to VSS.
+     - ground_coupling, row ground_coupling (at most -40 dB), at tt, ss_cold and ff_hot
+     - fixed: -47.1, -47.9 and -46.3 dB (extracted). The residue is mostly XMI1's gate-drain
+       overlap to FOLDB, which follows VDDA (-50.8 dB on the schematic). Noise rose from
+       4.39 to 4.96 uV (tt), because the pair's slope factor grows with no source-to-body
+       bias.
+
 Extracted wiring against the estimates
 --------------------------------------
 
@@ -249,8 +279,8 @@ not included.
      - 37.0
    * - rf_amp INN
      - 15
-     - 622.4
-     - 438.9
+     - 622.7
+     - 32.1
    * - rf_amp OUT
      - 30
      - 30.2
@@ -276,9 +306,10 @@ not included.
      - 44.6
      - 25.1
 
-INN carries 40 times its estimate, mostly the Metal5 bottom plates of C1 over the substrate.
-It is 1.5 % of C1, costs 0.05 dB of gain and adds about 1.5 % to the input-referred noise
-(4.33 uV on the schematic, 4.39 uV extracted, tt).
+INN carries 40 times its estimate, mostly the Metal5 bottom plates of C1 over their n-well on
+VCM (224 fF) and the input gates' wiring over the isolated p-well on TAIL (223 fF). Before
+D2 was mended, 439 fF of it went to VSS. It is 1.5 % of C1, costs 0.05 dB of gain and adds
+about 1.5 % to the input-referred noise (4.84 uV on the schematic, 4.96 uV extracted, tt).
 
 Headroom at typical
 -------------------

@@ -152,6 +152,16 @@ Untied substrate in LVS
    The guard rings and mirror sources of rf_amp met on Metal1 but not the VSS label, so LVS
    saw two grounds. XMN2's source bus now runs to the VSS trunk.
 
+Virtual ground on the substrate
+   ground_coupling, which drives the chip's VSS against a stiff VCM, gave -26.7 dB (tt,
+   extracted) against a limit of -40 dB. INN had 439 fF of wiring to VSS, mostly C1's Metal5
+   bottom plates over the substrate, and XMI1's body was the substrate, which added its
+   gate-to-bulk capacitance. The input pair now sits in an isolbox with its body on TAIL, and
+   an n-well on VCM lies under C1, which gives -47.1 dB. A Metal1 plate would have shielded
+   as well, but the plates would see 10 aF/um2 over it instead of 7.1 over the well. With no
+   source-to-body bias the pair's slope factor grows, so the input-referred noise rose from
+   4.39 to 4.96 uV (tt, extracted) and the low-pass corner fell from 10.0 to 9.3 kHz.
+
 Fast settle
 -----------
 

@@ -178,10 +178,9 @@ trunk 30 [list $bus(xmt,d) $bus(xmi1b,s) $bus(xmi1a,s)]
 
 # isolbox of the input pair
 # The pair's guard rings tie its isolated p-well to TAIL, so its gate-to-bulk capacitance no
-# longer reaches the substrate. The n-well ring sits 0.62 um clear of the guard rings and of the
-# cascodes' rings below, and 0.64 um below the pmos cascodes' well, which it must not join:
-# Magic grows the written nBuLay over every n-well that touches the drawn one. Only the sides
-# are wide enough for a tap.
+# longer reaches the substrate. The n-well ring keeps 0.62 um from the guard rings and from the
+# cascodes' rings below (NW.f1), the nBuLay reaches at least 0.62 um into it (nmosi.d), and only
+# the sides are wide enough for a tap.
 rect dnwell -48.5 12.25 48.5 60.7
 rect pwell -47.1 13.05 47.1 59.95
 rect nwell -49.9 11.45 49.9 13.05
@@ -382,7 +381,7 @@ hwire m6 [expr {$c1top + 1.6}] -79.72 79.72 2.0
 # shield under c1
 # An n-well on VCM under the whole array takes the bottom plates' capacitance off the substrate
 # without adding any to INN, since Metal5 sees the same 7.1 aF/um2 over the well as over the
-# substrate. A metal plate would add 10 (Metal1) to 67 aF/um2 (Metal4) to INN.
+# substrate. Over a metal plate it would see 10 (Metal1) to 67 aF/um2 (Metal4).
 rect nwell -95.4 129.5 95.4 291.8
 rect hvnsd -36.0 130.2 4.0 131.2
 rect hvnsc -35.8 130.45 3.8 130.95

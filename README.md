@@ -164,5 +164,5 @@ doc/failures.rst with their cause. These change the block interfaces:
 
 | Drawn cell | Size | Picture |
 |---|---|---|
-| rf_amp | 192.2 x 295.4 um | doc/rf_amp_layout.png |
+| rf_amp | 193.3 x 295.4 um | doc/rf_amp_layout.png |
 | rf_bias | 168.2 x 137.9 um | doc/rf_bias_layout.png |
