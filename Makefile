@@ -1,8 +1,11 @@
 SIGNOFF_CONFIG := signoff/rombo_front.toml
+CORE_CONFIG := signoff/rombo_front_core.toml
 CORNER ?= tt
-RUNS := build/signoff/rombo_front.sim.frontend_tran/spec/frontend_tran
+FRONTEND_OUT := build/signoff/frontend
+FRONTEND_RUNS := $(FRONTEND_OUT)/spec/frontend_tran
 
-.PHONY: all build layout frontend test bench signoff crossings seq-flow model-records datasheet-runs datasheet clean
+.PHONY: all build layout frontend test bench signoff crossings seq-flow model-records datasheet-runs datasheet
+.PHONY: doc-plots doc-frame doc-curves doc-layout doc-timing clean
 
 all: build
 
@@ -20,10 +23,11 @@ build/layout/%.gds: layout/%.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
 	test -s $@
 
-# whole front end at one corner, with its plot
+# whole front end at one corner, with its plot; writes under build/ only
 frontend: build
-	signoff sim $(SIGNOFF_CONFIG) frontend_tran --corner $(CORNER) --samples 0
-	python3 -m rombo.plot_frontend $(RUNS)/$(CORNER)/frontend_tran.txt doc/aout_frame.png
+	signoff sim $(SIGNOFF_CONFIG) frontend_tran --corner $(CORNER) --samples 0 --out $(FRONTEND_OUT)
+	mkdir -p build/frontend
+	python3 -m rombo.plot_frontend $(FRONTEND_RUNS)/$(CORNER)/frontend_tran.txt build/frontend/aout_frame.png
 
 test: build
 	python3 -m pytest -q tests
@@ -34,6 +38,7 @@ bench: build
 
 signoff: build
 	signoff run $(SIGNOFF_CONFIG)
+	signoff run $(CORE_CONFIG)
 
 # shortest bench of each block at the crossings, outside CI; writes doc/crossings.rst
 crossings: build
@@ -43,16 +48,21 @@ crossings: build
 model-records: build
 	python3 scripts/model_records.py $(SIGNOFF_CONFIG)
 
-# sequencer through the OpenROAD flow, and the picture of its layout
+# sequencer through the OpenROAD flow
+SEQ_GDS := build/seq_flow/results/ihp-sg13g2/rf_seq/base/6_final.gds
+
 seq-flow:
 	python3 scripts/seq_flow.py
-	python3 scripts/seq_layout_png.py
 
-# datasheet figures and curves, from `make signoff` and the runs below
+$(SEQ_GDS): rtl/rf_seq.sv $(wildcard flow/rf_seq/*)
+	python3 scripts/seq_flow.py
+
+# datasheet table, from `make signoff` and the schematic runs below
 JOBS ?= 2
-DATASHEET_BENCHES := amp_ac amp_noise amp_stb bias_stb bias_start buf_stb chan_start hp_sensitivity frontend_tran
-SCHEMATIC_VALUES := $(foreach bench,$(DATASHEET_BENCHES),build/signoff/datasheet.schematic.$(bench)/spec/values.csv)
-EXTRACTED_VALUES := build/signoff/rombo_front/spec/values.csv
+DATASHEET_BENCHES = $(shell python3 -m rombo.datasheet --deck-benches $(SIGNOFF_CONFIG))
+SIGNOFF_SPEC := build/signoff/rombo_front/spec
+EXTRACTED_VALUES := $(SIGNOFF_SPEC)/values.csv
+CORE_VALUES := build/signoff/rombo_front_core/spec/values.csv
 
 datasheet-runs: build
 	for bench in $(DATASHEET_BENCHES); do \
@@ -60,11 +70,38 @@ datasheet-runs: build
 	done
 
 datasheet:
-	python3 -m rombo.datasheet --config signoff/rombo_front.limits.toml --config $(SIGNOFF_CONFIG) \
-		--view extracted $(EXTRACTED_VALUES) --view schematic $(SCHEMATIC_VALUES) \
-		--model $(EXTRACTED_VALUES) --model-row gain=model_midband --model-row hp_corner=model_hp_corner \
+	python3 -m rombo.datasheet \
+		--config $(SIGNOFF_CONFIG) --view extracted $(EXTRACTED_VALUES) \
+		--view schematic $(foreach bench,$(DATASHEET_BENCHES),build/signoff/datasheet.schematic.$(bench)/spec/values.csv) \
+		--config $(CORE_CONFIG) --view extracted $(CORE_VALUES) \
 		-o doc/datasheet_figures.rst
-	python3 -m rombo.datasheet_plots build/signoff/rombo_front/spec --doc doc
+
+# committed pictures under doc/, each group from the runs it needs
+doc-plots: doc-frame doc-curves doc-layout doc-timing
+
+# AOUT over two frames, from frontend_tran at tt
+$(FRONTEND_RUNS)/tt/frontend_tran.txt:
+	$(MAKE) frontend CORNER=tt
+
+doc-frame: $(FRONTEND_RUNS)/tt/frontend_tran.txt
+	python3 -m rombo.plot_frontend $< doc/aout_frame.png
+
+# gain, noise and corner curves, from a run of amp_ac and amp_noise at every corner (`make signoff`)
+CURVES_SPEC ?= $(SIGNOFF_SPEC)
+
+doc-curves:
+	python3 -m rombo.datasheet_plots $(CURVES_SPEC) --doc doc
+
+# drawn cells and the routed sequencer
+doc-layout: layout $(SEQ_GDS)
+	python3 scripts/layout_png.py build/layout/rf_amp.gds --netlist cells/rf_amp.spice -o doc/rf_amp_layout.png
+	python3 scripts/layout_png.py build/layout/rf_bias.gds --netlist cells/rf_bias.spice --inches 6.5 -o doc/rf_bias_layout.png
+	python3 scripts/layout_png.py $(SEQ_GDS) --layers $(FLOW_HOME)/platforms/ihp-sg13g2/sg13g2.lyp \
+		--hide 126 --hide 134 -o doc/rf_seq_layout.png
+
+# power-up and SETTLE timing
+doc-timing:
+	python3 scripts/powerup_timing.py -o doc/powerup_timing.png
 
 clean:
 	rm -rf build

@@ -146,8 +146,105 @@ Rows that depend on temperature are also run at 0, 37 and 50 C at each corner. M
 these leave out (ff with wcs passives, ss with bcs, sf and fs, ff at 3.0 V) were run outside
 sign-off and are listed in Crossings.
 
-Sequencer timing
-----------------
+Electrode and input range
+-------------------------
+
+"Electrode to output" means through the bench electrode below, driven from the tissue, with the
+tissue on VCM. Every channel bench uses it, and amp_noise makes its resistors noiseless, so the
+noise rows give the channel's own noise.
+
+.. list-table:: Bench electrode
+   :header-rows: 1
+
+   * - Element
+     - Value
+     - Between
+   * - series resistance
+     - 10 kohm
+     - tissue and the double layer
+   * - double-layer capacitance
+     - 1.5 nF
+     - the double layer and the channel's IN pin
+   * - leakage across the double layer
+     - 1 Gohm
+     - the double layer and the channel's IN pin
+
+OUT rests at VCM and swings down only, to about 1.05 V, so a positive electrode step moves OUT
+down by about 193 times the step and the largest negative-going output is about 1.35 V (about
+7 mV at the electrode). An output above VCM is pulled back by M1, whose current grows
+exponentially with OUT - INN, so negative electrode steps are compressed within milliseconds and
+no signal level is placed above VCM.
+
+The linearity bench steps the electrode over 0.1 ms and reads OUT 1 ms later, taking off the drift
+of a run without a step and comparing each gain with that of a 0.5 mV step. The range for 1 %
+gain error is given below (linearity, ``signoff sim signoff/rombo_front.toml linearity --corner
+tt --samples 0``, extracted core, tt only).
+
+.. list-table:: Input range for 1 % gain error, tt
+   :header-rows: 1
+
+   * - Direction
+     - Electrode step
+     - OUT swing from VCM
+   * - OUT down (positive electrode step)
+     - LINEARITY_DOWN_STEP
+     - LINEARITY_DOWN_SWING
+   * - OUT up (negative electrode step)
+     - LINEARITY_UP_STEP
+     - LINEARITY_UP_SWING
+
+The small-step gain is LINEARITY_GAIN V/V in this run. ss_cold and ff_hot were not run.
+
+VCM
+---
+
+VCM must come from a stiff reference, the system's reference buffer, which also drives the
+tissue through the reference electrode. VCM sets the OTA's common mode, the rest level of OUT
+and the n-wells of M1 and M2, and every channel's signal current through C1 returns through the
+reference electrode. The on-chip rows hold the tissue at VCM.
+
+The capacitance that VCM's driver sees is measured by the ground_coupling bench, which drives
+VSS against VCM on the extracted channel. Its figures for four and sixteen channels will be added
+to this table from that bench's run.
+
+.. list-table:: Load on VCM
+   :header-rows: 1
+
+   * - Channels
+     - Capacitance from VCM to VSS
+     - Run
+   * - 4
+     - from ground_coupling
+     - ground_coupling, extracted core
+   * - 16
+     - from ground_coupling, scaled by channel
+     - ground_coupling, extracted core
+
+Bias currents IR and I1
+-----------------------
+
+IR flows into the bias loop's reference diode, and its copy through R sets R*IR, near 2 VT, in
+the exponent of M1's conductance. I1 is drawn out of the gate line of M1 and M2 at the I1 pin (VG inside rf_bias).
+With a common bulk the loop makes the corner proportional to I1 * exp(-R*IR/VT),
+so a relative error e in IR moves the corner by about -(R*IR/VT) e, that is -2e, an error e in
+I1 moves it by e, and a leakage current out of the I1 pin adds to I1 directly. Both currents are
+proportional to absolute temperature in every bench (0.5 uA and 30 pA at 37 C).
+
+The bias_compliance bench gives the pin voltages at the operating point, the corner's
+sensitivity to each current (between 20 % high and 20 % low) and the headroom each source needs
+(``signoff sim signoff/rombo_front.toml bias_compliance --samples 0``, extracted core, at each
+corner's own temperature). Each source is modelled as a current with a 25 mV knee, which gives
+98 % of its current at 0.1 V across it. The IR source's supply is lowered toward the pin, and
+the I1 sink's return is raised toward it, until the corner moves by 5 %.
+
+COMPLIANCE_TABLE
+
+The tolerance of each current follows from the sensitivities and the extremes of the corner
+over mismatch (0.138 Hz at ss_cold and 0 C, 0.691 Hz at ff_hot and 50 C, extracted core, from
+the sign-off run that README names): TOLERANCE_TEXT
+
+Clock and sampling
+------------------
 
 .. list-table::
    :header-rows: 1
@@ -156,39 +253,85 @@ Sequencer timing
      - Value
    * - Clock
      - 565 kHz, rising edge active
+   * - Duty cycle
+     - 50 % in every bench
    * - Slot
      - one clock period, 1.77 us, channel k in slot k
    * - Frame
      - four slots, 7.08 us
+   * - ADC sampling
+     - AOUT is held from 1.5 us after the rising edge that starts a slot until that slot's last
+       rising edge; the ADC's sample switch must open within that window
    * - SYNC
      - rises on the edge that ends channel 4's slot and falls one period later
    * - Reset
      - RST_N low selects channel 1 and holds SYNC low. The first rising edge after release keeps
        channel 1 and starts the count.
 
+The sequencer's flops use the rising edge only, and the falling edge drives nothing. Every bench
+(frontend_tran, seq_spice and the Icarus benches seq_bench and seq_reset) clocks it at 50 % duty
+cycle with 2 ns edges. Other duty cycles were not run. The routed block is timed for the
+period only (seq_flow), with a setup slack of 1237.8 ns, so a high or low time of several
+hundred nanoseconds leaves the logic timing unchanged.
+
 The selects change on one clock edge, and the level shifters open a row switch faster than they
 close one, so two channels never share the column (9.7 to 13.7 ns break before make over the
-crossings). SETTLE is not driven by the sequencer. The system raises it at power-up and after an
-overload. At power-up it must stay high until the bias loop has started, 2.5 to 2.7 ms after the
-supply ramp (bias_start, extracted core). chan_start releases it 9 ms after the ramp.
+crossings). AOUT then slews to the new channel and is within 0.5 mV of its final value 1.5 us
+after the edge (the settling row). The ADC should therefore sample late in each slot, after
+1.5 us and before the next rising edge. frontend_tran judges settling 1.5 us after each edge
+and reads each channel's level 20 ns before the slot's last edge, and the AOUT curve under
+Curves shows the window in each slot.
+
+Power-up and SETTLE
+-------------------
+
+SETTLE is not driven by the sequencer. The system raises it at power-up and after an overload.
+While it is high the switch across C3 holds every channel's OUT at INN, so the channels reach
+their operating point while the supplies and the bias loop come up. VDDD and SETTLE must be up
+before VDDA starts to rise, because the level shifter of SETTLE runs from VDDD. VDDA, VCM, IR and
+I1 then rise together. The bias loop settles 2.5 to 2.7 ms after the supply ramp (bias_start,
+extracted core), and SETTLE must stay high for t_hold after VDDA, VCM, IR and I1 are up. After an
+overload the system pulses SETTLE high for t_pulse.
+
+.. image:: powerup_timing.png
+
+.. include:: powerup_timing.rst
+
+t_hold and t_pulse are the times that chan_start and overload run with, and both are set in the
+script that draws the figure and writes the table (``make doc-timing``). The residual that the
+release leaves across M1 is given under Limits not met.
 
 Performance
 -----------
 
-Each row of the specification is given for each view in which it was run. The extracted view
+Every row of both configurations is given for each view in which it was run: rombo_front, which
+holds the whole front end, and rombo_front_core, which holds the drawn channel and bias loop
+alone. Stretch rows gate nothing and carry "stretch" after their limit. The extracted view
 simulates rf_amp and rf_bias from their layouts, extracted with capacitance only, and the other
 blocks from their netlists. The schematic view simulates every block from its netlist, with no
 wire load on the drawn blocks. The model view is the real-number SystemVerilog model with its
 parameters fitted at the same corner from transistor block runs, which use the extracted core.
-Least and greatest are taken over the three corners, the temperatures and the mismatch samples
-of the row, and typical is the value at tt and 37 C. The last column counts the values.
+The logic view is the sequencer in Icarus and through the OpenROAD flow. Least and greatest
+are taken over the three corners, the temperatures and the mismatch samples of the row, and
+typical is the value at tt and 37 C. Values counts the figures, and Run names the run folder
+that made them.
 
-The extracted and model figures come from ``signoff run signoff/rombo_front.toml``, in which the
-bench model fits and runs the model at each corner. The schematic figures come from ``signoff sim
-signoff/rombo_front.toml BENCH --schematic`` on each bench that a row uses (``make
-datasheet-runs``). The table is written by ``make datasheet``. The model's rows are its
-midband gain and high-pass corner, given under the gain and corner rows, and its gain against the
-transistors' (model_gain).
+.. list-table:: Runs
+   :header-rows: 1
+
+   * - Run
+     - Command
+   * - rombo_front
+     - ``signoff run signoff/rombo_front.toml``, in which the bench model also fits and runs
+       the model at each corner
+   * - rombo_front_core
+     - ``signoff run signoff/rombo_front_core.toml``
+   * - datasheet.schematic.BENCH
+     - ``signoff sim signoff/rombo_front.toml BENCH --schematic``, for each bench with a deck that
+       a row reads (``make datasheet-runs``)
+
+The table is written by ``make datasheet`` from these runs, and it fails on a row that no run
+gives figures for.
 
 .. include:: datasheet_figures.rst
 
@@ -201,13 +344,49 @@ wiring RC either way. The worst setup slack is 1237.8 ns (slow) and the worst ho
 (fast), with no routing, antenna or layout-rule violation. The kit's chip-level density and
 coverage rules (15 markers) are left to the chip's fill.
 
-Supply power is 0.507 mW at tt (frontend_tran, extracted core), with both supplies counted over
-whole frames. The drawn cells take 0.057 mm2 a channel (rf_amp, 192.2 by 295.4 um) and
-0.023 mm2 for the bias loop (rf_bias, 168.2 by 137.9 um), 0.25 mm2 for four channels and the
-loop. The follower, the buffer and the sequencer are not drawn.
+Supply current and power are averaged over the eight measured slots of frontend_tran, whole
+frames with every channel selected in turn, on the extracted core. ss_cold was not run for
+power.
+
+.. list-table:: Supply current and power
+   :header-rows: 1
+
+   * - Corner
+     - VDDA
+     - VDDA current
+     - VDDD
+     - VDDD current
+     - Power, both supplies
+   * - tt
+     - 3.3 V
+     - 153.7 uA
+     - 1.2 V
+     - 0.19 uA
+     - 0.507 mW
+   * - ff_hot
+     - 3.6 V
+     - 161.2 uA
+     - 1.32 V
+     - 0.35 uA
+     - 0.581 mW
+
+The figures come from ``signoff sim signoff/rombo_front.toml frontend_tran --corner CORNER
+--samples 0`` at tt and at ff_hot (power_mw, idda_ua and iddd_ua). The followers, the buffer and
+the level shifters' latches draw from VDDA, so VDDD carries only the switching and leakage of the
+sequencer and of the level shifters' input inverters. In the same
+runs the smallest step between adjacent channels at AOUT is 1.106 V (tt) and 1.107 V (ff_hot),
+against the 1 V that the settling row needs.
+
+The drawn cells take 0.057 mm2 a channel (rf_amp, 192.2 by 295.4 um) and 0.023 mm2 for the bias
+loop (rf_bias, 168.2 by 137.9 um), 0.25 mm2 for four channels and the loop. The follower, the
+buffer and the sequencer are not drawn.
 
 Curves
 ------
+
+Each picture is remade by its own target: ``make doc-curves`` for the gain, noise and corner
+curves (from the rombo_front run), ``make doc-frame`` for AOUT (from frontend_tran at tt),
+``make model-records`` for the overload records and ``make doc-layout`` for the layouts.
 
 Gain and phase from the electrode to OUT, extracted core, at each corner (amp_ac):
 
@@ -229,21 +408,22 @@ and SYNC (frontend_tran, extracted core):
 .. image:: aout_frame.png
 
 Overload recovery of OUT after a +/-10 mV electrode step, with and without a 20 ms SETTLE
-pulse, at tt: the model over 60 s (solid) and the extracted transistors over 3 s (dashed, the
-overload bench), from ``make model-records`` (Model records):
+pulse, at tt: the model over 60 s (solid, with markers) and the extracted transistors over 3 s
+(dashed, the overload bench), from ``make model-records`` (Model records):
 
 .. image:: overload.png
 
-Layout of rf_amp and rf_bias, and the routed sequencer:
+Layout of rf_amp and rf_bias, and the routed sequencer, with their pins and a scale bar. The
+sequencer's power grid on TopMetal1 and TopMetal2 is left out, since it covers the cells:
 
 .. image:: rf_amp_layout.png
-   :width: 32%
+   :width: 45%
 
 .. image:: rf_bias_layout.png
-   :width: 32%
+   :width: 50%
 
 .. image:: rf_seq_layout.png
-   :width: 32%
+   :width: 50%
 
 Design choices
 --------------

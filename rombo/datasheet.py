@@ -1,4 +1,8 @@
-"""Datasheet figures: least, typical and greatest of each row, for each view."""
+"""Datasheet figures: least, typical and greatest of every row of each configuration, for each view.
+
+Rows come from the configurations and the files they include. Each --config starts a group, and
+the --view options after it name that configuration's views and the values.csv of their runs.
+"""
 
 import argparse
 import csv
@@ -11,13 +15,12 @@ from pathlib import Path
 HEADER = ["row", "where", "value", "unit", "netlist"]
 TYPICAL = "tt"
 
-# figures and benches that are no circuit simulation, named for what they judge
+# benches that simulate no transistor are shown under the view they judge
 BENCH_VIEWS = {
-    "model.gain_delta_db": "model against extracted",
     "model": "model",
-    "seq_bench": "RTL and gate level",
-    "seq_reset": "RTL and gate level",
-    "seq_flow": "routed sequencer",
+    "seq_bench": "logic",
+    "seq_reset": "logic",
+    "seq_flow": "logic",
 }
 
 
@@ -82,6 +85,14 @@ def read_values(path):
     return entries
 
 
+def run_name(path):
+    """The run folder of a values file, build/signoff/NAME/spec/values.csv."""
+    path = Path(path)
+    if path.parent.name == "spec":
+        return path.parent.parent.name
+    return path.parent.name or str(path)
+
+
 @dataclass(frozen=True)
 class Summary:
     least: float
@@ -89,9 +100,10 @@ class Summary:
     greatest: float
     count: int
     unit: str
+    run: str = ""
 
 
-def summarise(entries, nominal_temp=37.0):
+def summarise(entries, nominal_temp=37.0, run=""):
     groups = {}
     for entry in entries:
         groups.setdefault(entry.row, []).append(entry)
@@ -101,103 +113,174 @@ def summarise(entries, nominal_temp=37.0):
         typical = [e.value for e in group if e.corner == TYPICAL and e.sample is None
                    and e.temp in (None, nominal_temp)]
         result[row] = Summary(min(values), typical[0] if typical else None, max(values),
-                              len(values), group[0].unit)
+                              len(values), group[0].unit, run)
     return result
 
 
-def read_rows(configs):
+def read_rows(config, seen=None):
+    """Rows of a configuration and of the files it includes, in the order they are read."""
+    config = Path(config)
+    seen = set() if seen is None else seen
+    if config.resolve() in seen:
+        raise RunError(f"{config}: included twice")
+    seen.add(config.resolve())
+    if not config.is_file():
+        raise RunError(f"{config}: no configuration")
+    try:
+        data = tomllib.loads(config.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise RunError(f"{config}: {error}") from None
     rows = []
-    for config in configs:
-        data = tomllib.loads(Path(config).read_text())
-        rows += data.get("spec", [])
+    includes = data.get("include", [])
+    for include in [includes] if isinstance(includes, str) else includes:
+        # signoff reads an include relative to the project's root, which is the working folder
+        path = Path(include)
+        if not path.is_file():
+            path = config.parent / Path(include).name
+        rows += read_rows(path, seen)
+    for row in data.get("spec", []):
+        if not all(key in row for key in ("name", "about", "figure")):
+            raise RunError(f"{config}: a row lacks its name, about or figure: {row}")
+        rows.append(row)
     return rows
+
+
+def deck_benches(config):
+    """Benches that the rows of a configuration read and that run a SPICE deck."""
+    data = tomllib.loads(Path(config).read_text())
+    decks = {bench["name"] for bench in data.get("bench", []) if "deck" in bench}
+    names = []
+    for row in read_rows(config):
+        bench = row["figure"].split(".")[0]
+        if bench in decks and bench not in names:
+            names.append(bench)
+    return names
 
 
 def limit_text(row):
     unit = f" {row['unit']}" if row.get("unit") else ""
     if "min" in row and "max" in row:
-        return f"{row['min']} to {row['max']}{unit}"
-    if "min" in row:
-        return f"at least {row['min']}{unit}"
-    return f"at most {row['max']}{unit}"
+        text = f"{row['min']} to {row['max']}{unit}"
+    elif "min" in row:
+        text = f"at least {row['min']}{unit}"
+    elif "max" in row:
+        text = f"at most {row['max']}{unit}"
+    else:
+        raise RunError(f"row {row['name']} has no limit")
+    return f"{text}, stretch" if row.get("stretch") else text
 
 
 def number(value):
     if value is None:
         return ""
+    if value == 0:
+        return "0"
+    digits = math.floor(math.log10(abs(value)))
+    if 3 <= digits < 7:
+        return f"{round(value, 3 - digits):.0f}"
     return f"{value:.4g}"
 
 
-def renamed(entries, names):
-    """Entries of the rows in names, under the row that each stands for."""
-    return [Entry(names[e.row], e.corner, e.temp, e.sample, e.value, e.unit)
-            for e in entries if e.row in names]
+def view_label(row, view):
+    bench = row["figure"].split(".")[0]
+    return BENCH_VIEWS.get(bench, view)
 
 
-def table(rows, views, hidden=()):
-    lines = [".. list-table::", "   :header-rows: 1", "",
+def table(title, rows, views):
+    lines = [f".. list-table:: {title}", "   :header-rows: 1", "",
              "   * - Row", "     - Limit", "     - View", "     - Least", "     - Typical",
-             "     - Greatest", "     - Values"]
+             "     - Greatest", "     - Values", "     - Run"]
     for row in rows:
-        if row.get("stretch") or row["name"] in hidden:
-            continue
-        first = True
+        shown = set()
         for view, summaries in views:
             summary = summaries.get(row["name"])
             if summary is None:
                 continue
-            label = BENCH_VIEWS.get(row["figure"], BENCH_VIEWS.get(row["figure"].split(".")[0], view))
-            lines += [f"   * - {row['about'] if first else ''}",
-                      f"     - {limit_text(row) if first else ''}",
+            label = view_label(row, view)
+            # a row that no transistor view bears on is shown once, from its first run
+            if label in shown:
+                continue
+            first = not shown
+            shown.add(label)
+            lines += [f"   * - {row['about']} ({row['name']})" if first else "   * -",
+                      f"     - {limit_text(row)}" if first else "     -",
                       f"     - {label}",
                       f"     - {number(summary.least)}",
                       f"     - {number(summary.typical)}",
                       f"     - {number(summary.greatest)}",
-                      f"     - {summary.count}"]
-            first = False
-        if first:
-            lines += [f"   * - {row['about']}", f"     - {limit_text(row)}", "     - none",
-                      "     -", "     -", "     -", "     - 0"]
+                      f"     - {summary.count}",
+                      f"     - {summary.run}"]
+        if not shown:
+            raise RunError(f"{title}: no run gives figures of row {row['name']}")
     return "\n".join(lines) + "\n"
+
+
+def group_views(group):
+    views = []
+    placed = {}
+    for name, files in group["views"]:
+        if not files:
+            raise RunError(f"view {name} of {group['config']} has no runs")
+        summaries = {}
+        for path in files:
+            run = run_name(path)
+            for row, summary in summarise(read_values(path), run=run).items():
+                if row in summaries:
+                    raise RunError(f"row {row} of view {name} comes from two runs, "
+                                   f"{summaries[row].run} and {run}")
+                summaries[row] = summary
+                placed.setdefault(row, run)
+        views.append((name, summaries))
+    return views, placed
+
+
+class ConfigAction(argparse.Action):
+    def __call__(self, parser, namespace, value, option=None):
+        groups = getattr(namespace, "groups", None) or []
+        groups.append({"config": value, "views": []})
+        namespace.groups = groups
+
+
+class ViewAction(argparse.Action):
+    def __call__(self, parser, namespace, values, option=None):
+        groups = getattr(namespace, "groups", None)
+        if not groups:
+            parser.error("--view must follow the --config it belongs to")
+        name, *files = values
+        groups[-1]["views"].append((name, files))
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--config", action="append", required=True)
-    parser.add_argument("--view", action="append", nargs="+", metavar=("NAME", "VALUES"),
-                        required=True, help="a view's name and the values.csv files of its runs")
-    parser.add_argument("--model", metavar="VALUES",
-                        help="values.csv whose model rows make the model view")
-    parser.add_argument("--model-row", action="append", default=[], metavar="ROW=MODEL_ROW",
-                        help="a row and the model row that gives its figure")
-    parser.add_argument("-o", "--output", required=True)
+    parser.add_argument("--config", action=ConfigAction, dest="groups",
+                        help="a configuration; the views that follow are its own")
+    parser.add_argument("--view", action=ViewAction, nargs="+", metavar=("NAME", "VALUES"),
+                        dest="unused", help="a view's name and the values.csv files of its runs")
+    parser.add_argument("--deck-benches", metavar="CONFIG",
+                        help="print the benches with decks that CONFIG's rows read, and stop")
+    parser.add_argument("-o", "--output")
     args = parser.parse_args(argv)
 
-    views = []
-    for name, *files in args.view:
-        if not files:
-            raise RunError(f"view {name} has no runs")
-        entries = []
-        for path in files:
-            entries += read_values(path)
-        views.append((name, summarise(entries)))
+    if args.deck_benches:
+        print(" ".join(deck_benches(args.deck_benches)))
+        return
+    if not args.groups or not args.output:
+        parser.error("--config with its views and -o are needed")
 
-    names = {}
-    for pair in args.model_row:
-        row, equal, model_row = pair.partition("=")
-        if not equal or not row or not model_row:
-            raise RunError(f"model row {pair!r} is not ROW=MODEL_ROW")
-        names[model_row] = row
-    if args.model:
-        model = summarise(renamed(read_values(args.model), names))
-        missing = sorted(set(names.values()) - set(model))
-        if missing:
-            raise RunError(f"{args.model}: no model figures for {', '.join(missing)}")
-        views.append(("model", model))
-
-    text = ("..\n   Generated by python3 -m rombo.datasheet from the runs named in the datasheet.\n\n"
-            + table(read_rows(args.config), views, hidden=set(names)))
-    Path(args.output).write_text(text)
+    parts = ["..\n   Generated by python3 -m rombo.datasheet from the runs named in the table.\n"]
+    for group in args.groups:
+        if not group["views"]:
+            raise RunError(f"{group['config']} has no views")
+        rows = read_rows(group["config"])
+        names = {row["name"] for row in rows}
+        views, placed = group_views(group)
+        strays = sorted(set(placed) - names)
+        if strays:
+            raise RunError(f"{', '.join(strays)} in run {placed[strays[0]]} "
+                           f"is no row of {group['config']}")
+        title = f"Rows of {Path(group['config']).stem}"
+        parts.append(table(title, rows, views))
+    Path(args.output).write_text("\n".join(parts))
 
 
 if __name__ == "__main__":

@@ -15,6 +15,24 @@ from .spicedata import read_wrdata  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
+LINES = {"tt": "-", "ss_cold": "--", "ff_hot": ":"}
+MARKERS = {"tt": "o", "ss_cold": "s", "ff_hot": "^"}
+
+
+def style(corner, marks=True):
+    """Colour, line and marker of a corner, so that curves lying on one another stay apart."""
+    result = {"color": COLOURS[corner], "ls": LINES[corner], "lw": 1.3, "label": corner}
+    if marks:
+        result |= {"marker": MARKERS[corner], "markevery": 0.1, "markersize": 4,
+                   "markerfacecolor": "none"}
+    return result
+
+
+def legend_above(figure, axes):
+    """Corners in one row above the plot, clear of every curve."""
+    handles, labels = axes.get_legend_handles_labels()
+    figure.legend(handles, labels, loc="upper center", ncol=len(labels), fontsize=8, frameon=False)
+    figure.tight_layout(rect=(0, 0, 1, 0.93))
 
 
 def table(spec, bench, corner, name):
@@ -31,16 +49,15 @@ def gain_phase(spec, picture):
         phase = np.degrees(np.unwrap(data["vp(out)"]))
         # the channel inverts, so midband is placed at 180 degrees
         phase -= 360 * np.round((phase[len(phase) // 2] - 180) / 360)
-        top.semilogx(data["frequency"], data["vdb(out)"], color=COLOURS[corner], label=corner)
-        bottom.semilogx(data["frequency"], phase, color=COLOURS[corner])
+        top.semilogx(data["frequency"], data["vdb(out)"], **style(corner))
+        bottom.semilogx(data["frequency"], phase, **style(corner))
     top.set_ylabel("gain (dB)")
     top.set_ylim(20, 50)
-    top.legend(fontsize=8)
     top.grid(alpha=0.3, which="both")
     bottom.set_ylabel("phase (deg)")
     bottom.set_xlabel("frequency (Hz)")
     bottom.grid(alpha=0.3, which="both")
-    figure.tight_layout()
+    legend_above(figure, top)
     figure.savefig(picture, dpi=100)
     plt.close(figure)
 
@@ -49,13 +66,11 @@ def noise_density(spec, picture):
     figure, axes = plt.subplots(figsize=(6.5, 3.2))
     for corner in CORNERS:
         data = table(spec, "amp_noise", corner, "amp_noise.txt")
-        axes.loglog(data["frequency"], 1e9 * data["inoise_spectrum"], color=COLOURS[corner],
-                    label=corner)
+        axes.loglog(data["frequency"], 1e9 * data["inoise_spectrum"], **style(corner))
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("input-referred (nV/rtHz)")
-    axes.legend(fontsize=8)
     axes.grid(alpha=0.3, which="both")
-    figure.tight_layout()
+    legend_above(figure, axes)
     figure.savefig(picture, dpi=100)
     plt.close(figure)
 
@@ -68,7 +83,7 @@ def hp_corner(values, picture):
                         if e.row == "hp_corner" and e.corner == corner and e.temp is not None)
         if not points:
             raise RunError(f"{values}: no hp_corner values at {corner}")
-        left.plot(*zip(*points), "o-", color=COLOURS[corner], label=corner)
+        left.plot(*zip(*points), **(style(corner, marks=False) | {"marker": MARKERS[corner]}))
         for offset, temp in ((-0.15, 0.0), (0.15, 50.0)):
             samples = [e.value for e in entries if e.row == "hp_corner_mismatch"
                        and e.corner == corner and e.temp == temp]
@@ -84,10 +99,10 @@ def hp_corner(values, picture):
         axes.grid(alpha=0.3, which="both")
     left.set_xlabel("temperature (C)")
     left.set_ylabel("high-pass corner (Hz)")
-    left.legend(fontsize=8)
+    left.set_title("nominal", fontsize=9)
     right.set_xticks(range(len(CORNERS)), [f"{c}\n0 / 50 C" for c in CORNERS], fontsize=8)
     right.set_title("16 mismatch samples", fontsize=9)
-    figure.tight_layout()
+    legend_above(figure, left)
     figure.savefig(picture, dpi=100)
     plt.close(figure)
 

@@ -72,11 +72,18 @@ def frame_figures(t, clk, sample, sync, logic_supply, order):
     }
 
 
-def mean_power(t, supplies, window):
-    """Mean of the summed v*i products over window; supplies is a list of (voltage, current drawn) arrays."""
+def time_mean(t, values, window):
     start, stop = window
     if not t[0] <= start < stop <= t[-1]:
         raise ValueError("power window outside the record")
     inside = (t >= start) & (t <= stop)
-    power = sum(np.asarray(v) * np.asarray(i) for v, i in supplies)
-    return np.trapezoid(power[inside], t[inside]) / (t[inside][-1] - t[inside][0])
+    return np.trapezoid(np.asarray(values)[inside], t[inside]) / (t[inside][-1] - t[inside][0])
+
+
+def mean_power(t, supplies, window):
+    """Mean of the summed v*i products over window; supplies is a list of (voltage, current drawn) arrays."""
+    return time_mean(t, sum(np.asarray(v) * np.asarray(i) for v, i in supplies), window)
+
+
+def mean_current(t, current, window):
+    return time_mean(t, current, window)

@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from .frames import CHANNELS, MIN_STEP, frame_figures, mean_power
+from .frames import CHANNELS, MIN_STEP, frame_figures, mean_current, mean_power
 from .spicedata import read_wrdata
 
 TABLE = "frontend_tran.txt"
@@ -18,6 +18,8 @@ def figures(data):
     t = data["time"]
     result = frame_figures(t, data["clk"], data["samp"], data["sync"], float(np.median(data["vddd"])), ORDER)
     power = mean_power(t, [(data["vdda"], data["idda"]), (data["vddd"], data["iddd"])], result["window"])
+    analog = mean_current(t, data["idda"], result["window"])
+    logic = mean_current(t, data["iddd"], result["window"])
 
     inside = (t >= result["window"][0]) & (t <= result["window"][1])
     above = max(np.max(data[f"out{k}"][inside] - data["vcm"][inside]) for k in range(1, CHANNELS + 1))
@@ -25,6 +27,7 @@ def figures(data):
     lines = [f"min_step_v = {result['min_step_v']:.6g}"]
     lines += [f"level{k}_v = {result['levels'][k]:.6g}" for k in range(1, CHANNELS + 1)]
     lines += [f"out_above_vcm_mv = {1e3 * above:.6g}", f"power_mw = {1e3 * power:.6g}",
+              f"idda_ua = {1e6 * analog:.6g}", f"iddd_ua = {1e6 * logic:.6g}",
               f"slots_ok = {result['slots_ok']}"]
     if result["min_step_v"] < MIN_STEP:
         lines.append(f"error: adjacent channels only {result['min_step_v']:.3f} V apart, settling is not judged")

@@ -8,7 +8,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from .frames import WARMUP_SLOTS, MEASURED_SLOTS  # noqa: E402
+from .frames import MEASURED_SLOTS, SETTLE_AFTER, WARMUP_SLOTS  # noqa: E402
 from .measure import crossings  # noqa: E402
 from .spicedata import read_wrdata  # noqa: E402
 
@@ -21,19 +21,25 @@ def main(table, picture):
     inside = (t >= start - 0.5e-6) & (t <= stop + 0.5e-6)
     micro = (t[inside] - start) * 1e6
 
-    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(7, 4.5), height_ratios=[3, 1])
-    top.plot(micro, data["samp"][inside], lw=1.2, label="sample capacitor")
-    for k in range(1, 5):
-        top.plot(micro, data[f"out{k}"][inside], lw=0.8, ls="--", label=f"OUT{k}")
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(7.5, 4.5), height_ratios=[3, 1])
+    # the ADC's sampling window, from the settling time to the slot's last edge
+    for first, last in zip(edges[WARMUP_SLOTS:WARMUP_SLOTS + MEASURED_SLOTS],
+                           edges[WARMUP_SLOTS + 1:WARMUP_SLOTS + MEASURED_SLOTS + 1]):
+        top.axvspan((first + SETTLE_AFTER - start) * 1e6, (last - start) * 1e6, color="0.85",
+                    lw=0, label="sampling window" if first == start else None)
+    top.plot(micro, data["samp"][inside], lw=1.2, color="black", label="sample capacitor")
+    for k, line in zip(range(1, 5), ("--", "-.", ":", (0, (5, 1, 1, 1, 1, 1)))):
+        top.plot(micro, data[f"out{k}"][inside], lw=0.9, ls=line, label=f"OUT{k}")
     top.set_ylabel("V")
-    top.legend(loc="lower right", fontsize=7, ncol=3)
     top.grid(alpha=0.3)
     bottom.plot(micro, data["clk"][inside], lw=0.8, label="CLK")
-    bottom.plot(micro, data["sync"][inside], lw=0.8, label="SYNC")
+    bottom.plot(micro, data["sync"][inside], lw=1.2, ls="--", label="SYNC")
     bottom.set_xlabel("time from the first measured slot (us)")
     bottom.set_ylabel("V")
-    bottom.legend(loc="upper right", fontsize=7)
     bottom.grid(alpha=0.3)
+    # legends beside the axes, clear of the traces
+    top.legend(loc="upper left", bbox_to_anchor=(1.01, 1.0), fontsize=7, frameon=False)
+    bottom.legend(loc="upper left", bbox_to_anchor=(1.01, 1.0), fontsize=7, frameon=False)
     figure.tight_layout()
     figure.savefig(picture, dpi=110)
 

@@ -126,12 +126,14 @@ def transistor_recovery(figures, name):
 
 
 def plot_overload(folder, transistor, picture):
-    figure, axes = plt.subplots(figsize=(7, 3.4))
-    for (name, step, settle), colour in zip(CASES, ("tab:blue", "tab:red", "tab:green", "tab:orange")):
+    figure, axes = plt.subplots(figsize=(7.5, 3.4))
+    looks = zip(CASES, ("tab:blue", "tab:red", "tab:green", "tab:orange"), ("o", "s", "^", "D"))
+    for (name, step, settle), colour, marker in looks:
         data = read_wrdata(folder / f"overload_{name}.txt")
         rest = data["out"][data["time"] < STEP_AT - 0.5e-3][-1]
         label = f"{step * 1e3:+.0f} mV{', SETTLE' if settle else ''}"
-        axes.plot(data["time"], data["out"] - rest, color=colour, lw=1.2, label=f"{label}, model")
+        marks = {"marker": marker, "markevery": 0.08, "markersize": 4, "markerfacecolor": "none"}
+        axes.plot(data["time"], data["out"] - rest, color=colour, lw=1.2, label=f"{label}, model", **marks)
         if name in transistor:
             record = transistor[name]
             axes.plot(record["time"], record["error"], color=colour, lw=0.9, ls="--",
@@ -140,8 +142,9 @@ def plot_overload(folder, transistor, picture):
     axes.set_xlim(0, RECORD)
     axes.set_xlabel("time (s)")
     axes.set_ylabel("OUT - rest (V)")
-    axes.legend(fontsize=6, ncol=2)
     axes.grid(alpha=0.3)
+    # the legend sits beside the axes, since the records fill the plot at both ends
+    axes.legend(fontsize=7, loc="upper left", bbox_to_anchor=(1.01, 1.0), frameon=False)
     figure.tight_layout()
     figure.savefig(picture, dpi=100)
     plt.close(figure)

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from rombo.datasheet import RunError, main, read_values, summarise
+from rombo.datasheet import RunError, deck_benches, main, read_values, summarise
 from rombo.datasheet_plots import gain_phase, hp_corner
 
 CASES = Path(__file__).parent / "cases" / "datasheet"
@@ -38,41 +38,103 @@ def test_a_bad_run_fails(name):
         read_values(CASES / name)
 
 
-def test_table_lists_each_view_and_leaves_out_stretch_rows(tmp_path):
+RUNS = CASES / "runs"
+
+
+def front_views(*extra):
+    return ["--config", str(CASES / "front.toml"),
+            "--view", "extracted", str(RUNS / "rombo_front/spec/values.csv"),
+            "--view", "schematic", str(RUNS / "schematic.amp_ac/spec/values.csv"), *extra]
+
+
+def cells(text, about):
+    """The cells of the table lines from the row named about up to the next row."""
+    block = text[text.index(f"* - {about}"):]
+    following = block.find("   * - ", 1)
+    lines = block[:following if following > 0 else None].splitlines()
+    return [line.split("- ", 1)[1].strip() if "- " in line else "" for line in lines]
+
+
+def test_every_row_of_the_configuration_and_its_limits_file(tmp_path):
     output = tmp_path / "figures.rst"
-    main(["--config", str(CASES / "rows.toml"),
-          "--view", "extracted", str(CASES / "good.csv"),
-          "--view", "schematic", str(CASES / "reversed.csv"),
-          "-o", str(output)])
+    main([*front_views(), "-o", str(output)])
     text = output.read_text()
-    assert "noise, stretch" not in text
-    # each run holds gain, and the extracted one the model's own gain row too
-    assert text.count("- extracted") == 1 and text.count("- schematic") == 1
-    assert text.count("     - model\n") == 1
-    assert "45 to 47 dB" in text and "45.84" in text
-    # a row that no run measured is listed, with no figures
-    assert "model against transistors" in text and "- none" in text
+    for name in ("gain", "lp_corner", "noise_stretch", "model_gain", "logic_bench", "settling"):
+        assert f"({name})" in text
+    assert "at most 4 uV, stretch" in text
+    assert "- 45 to 47 dB\n" in text and "- at most 0.3 dB\n" in text
 
 
-def test_model_rows_give_the_model_view_of_their_row(tmp_path):
+def test_each_view_names_its_run(tmp_path):
     output = tmp_path / "figures.rst"
-    main(["--config", str(CASES / "rows.toml"),
-          "--view", "extracted", str(CASES / "good.csv"),
-          "--model", str(CASES / "good.csv"), "--model-row", "gain=model_midband",
-          "-o", str(output)])
+    main([*front_views(), "-o", str(output)])
+    gain = cells(output.read_text(), "midband gain (gain)")
+    assert gain[2:8] == ["extracted", "45.84", "45.86", "45.87", "3", "rombo_front"]
+    assert gain[8:] == ["", "", "schematic", "45.88", "45.91", "45.93", "3", "schematic.amp_ac"]
+
+
+def test_logic_and_model_rows_are_shown_in_their_own_view(tmp_path):
+    output = tmp_path / "figures.rst"
+    main([*front_views(), "-o", str(output)])
     text = output.read_text()
-    assert "model midband gain" not in text
-    model = text.index("- model")
-    least, typical, greatest = (cell.strip() for cell in text[model:].split("- ")[2:5])
-    assert (least, typical, greatest) == ("45.88", "45.91", "45.95")
+    logic = cells(text, "sequencer bench")
+    assert logic[2] == "logic" and "extracted" not in logic
+    model = cells(text, "model against transistors")
+    assert model[2] == "model" and model[-1] == "rombo_front"
 
 
-def test_a_model_row_with_no_figures_fails(tmp_path):
-    with pytest.raises(RunError):
-        main(["--config", str(CASES / "rows.toml"),
-              "--view", "extracted", str(CASES / "good.csv"),
-              "--model", str(CASES / "good.csv"), "--model-row", "hp_corner=model_hp_corner",
+def test_large_figures_are_printed_without_an_exponent(tmp_path):
+    output = tmp_path / "figures.rst"
+    main([*front_views(), "-o", str(output)])
+    corner = cells(output.read_text(), "low-pass corner")
+    assert corner[3:6] == ["8978", "9999", "11240"]
+
+
+def test_each_configuration_has_its_own_table(tmp_path):
+    output = tmp_path / "figures.rst"
+    main([*front_views(), "--config", str(CASES / "core.toml"),
+          "--view", "extracted", str(RUNS / "rombo_front_core/spec/values.csv"), "-o", str(output)])
+    text = output.read_text()
+    assert "list-table:: Rows of front" in text and "list-table:: Rows of core" in text
+    core = text[text.index("Rows of core"):]
+    assert "(core_gain)" in core and "rombo_front_core" in core and "(gain)" not in core
+
+
+def test_a_row_with_no_figures_fails(tmp_path):
+    with pytest.raises(RunError, match="no run gives figures of row noise_stretch"):
+        main(["--config", str(CASES / "front.toml"),
+              "--view", "schematic", str(RUNS / "schematic.amp_ac/spec/values.csv"),
               "-o", str(tmp_path / "figures.rst")])
+
+
+def test_a_figure_of_no_row_fails(tmp_path):
+    with pytest.raises(RunError, match="crosstalk"):
+        main([*front_views(), "--view", "other", str(RUNS / "stray/spec/values.csv"),
+              "-o", str(tmp_path / "figures.rst")])
+
+
+def test_a_row_from_two_runs_of_one_view_fails(tmp_path):
+    with pytest.raises(RunError, match="two runs"):
+        main(["--config", str(CASES / "front.toml"),
+              "--view", "extracted", str(RUNS / "rombo_front/spec/values.csv"),
+              str(RUNS / "stray/spec/values.csv"), "-o", str(tmp_path / "figures.rst")])
+
+
+def test_a_view_before_any_configuration_is_refused(tmp_path):
+    with pytest.raises(SystemExit):
+        main(["--view", "extracted", str(RUNS / "rombo_front/spec/values.csv"),
+              "--config", str(CASES / "front.toml"), "-o", str(tmp_path / "figures.rst")])
+
+
+def test_a_missing_configuration_fails(tmp_path):
+    with pytest.raises(RunError):
+        main(["--config", str(CASES / "absent.toml"),
+              "--view", "extracted", str(RUNS / "rombo_front/spec/values.csv"),
+              "-o", str(tmp_path / "figures.rst")])
+
+
+def test_deck_benches_come_from_the_rows():
+    assert deck_benches(CASES / "front.toml") == ["amp_ac", "amp_noise"]
 
 
 def test_corner_plot_needs_every_corner_and_its_samples(tmp_path):
@@ -83,10 +145,3 @@ def test_corner_plot_needs_every_corner_and_its_samples(tmp_path):
         gain_phase(CASES, tmp_path / "gain.png")
 
 
-def test_a_logic_row_is_named_for_its_bench(tmp_path):
-    output = tmp_path / "figures.rst"
-    main(["--config", str(CASES / "rows.toml"), "--view", "extracted", str(CASES / "good.csv"),
-          "-o", str(output)])
-    text = output.read_text()
-    block = text[text.index("sequencer bench"):]
-    assert "- RTL and gate level" in block and "- extracted" not in block

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from rombo import frontend_post
-from rombo.frames import frame_figures, mean_power
+from rombo.frames import frame_figures, mean_current, mean_power
 
 PERIOD = 1 / 565e3
 DWELL = 20e-6
@@ -112,6 +112,15 @@ def test_mean_power_of_known_supplies():
         mean_power(t, [(vdda, idda)], (5e-6, 20e-6))
 
 
+def test_mean_current_of_a_stepped_supply():
+    t = np.linspace(0, 10e-6, 1001)
+    current = np.where(t < 2.5e-6, 100e-6, 200e-6)
+    assert mean_current(t, current, (0.0, 10e-6)) == pytest.approx(175e-6, rel=1e-2)
+    assert mean_current(t, current, (5e-6, 10e-6)) == pytest.approx(200e-6, rel=1e-6)
+    with pytest.raises(ValueError):
+        mean_current(t, current, (-1e-6, 5e-6))
+
+
 def post_data(levels=LEVELS):
     global LEVELS
     saved, LEVELS = LEVELS, levels
@@ -134,6 +143,8 @@ def test_post_prints_every_figure():
     assert "slots_ok = 8" in text
     assert "settle_mv = 0" in text
     assert "power_mw = 0.496" in text
+    # each supply's own current, not their sum and not swapped
+    assert "idda_ua = 150\n" in text + "\n" and "iddd_ua = 1\n" in text + "\n"
     assert "out_above_vcm_mv = 0" in text
 
 

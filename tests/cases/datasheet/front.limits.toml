@@ -1,3 +1,5 @@
+kind = "models"
+
 [[spec]]
 name = "gain"
 about = "midband gain"
@@ -5,6 +7,13 @@ figure = "amp_ac.gain_db"
 min = 45
 max = 47
 unit = "dB"
+
+[[spec]]
+name = "lp_corner"
+about = "low-pass corner"
+figure = "amp_ac.lp_hz"
+min = 7500
+unit = "Hz"
 
 [[spec]]
 name = "noise_stretch"
@@ -19,14 +28,6 @@ name = "model_gain"
 about = "model against transistors"
 figure = "model.gain_delta_db"
 max = 0.3
-unit = "dB"
-
-[[spec]]
-name = "model_midband"
-about = "model midband gain"
-figure = "model.gain_db"
-min = 45
-max = 47
 unit = "dB"
 
 [[spec]]

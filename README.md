@@ -95,11 +95,22 @@ The routed sequencer has 30 cells on a 90.72 by 96.39 um die. seq_flow counts ev
 kit's KLayout deck except the chip-level density and coverage rules, which a block without fill
 can't meet (15 markers, printed as layout_density_markers); they belong to the chip's fill.
 
+## Sign-off verdicts
+
+| Configuration | Holds | Verdict of the last run |
+|---|---|---|
+| signoff/rombo_front.toml | the whole front end, every row of the specification | SIGNOFF OPEN, with chan_start on signoff/pending |
+| signoff/rombo_front_core.toml | the drawn rf_amp and rf_bias: DRC, LVS, extraction and core_gain | SIGNOFF PASS |
+
+Both verdicts are the last lines that `signoff run` printed in the last run of .ci/run on a clean
+clone with an empty HOME, the run made for the review of the drawn core. Only
+SIGNOFF PASS is signed off, so the front end is not signed off while chan_start stands open.
 The offset left by the release of SETTLE is listed in signoff/pending, with its reason. The
 crossings of MOS, passive, supply and temperature corners that the sign-off corners leave out are
 in doc/crossings.rst, from `make crossings`. Multi-second records of the high-pass corner and of
 the overload recovery use the model and are in doc/model_records.rst, from `make model-records`.
-The plot below is AOUT's sample capacitor over the two measured frames of frontend_tran at tt.
+The plot below is AOUT's sample capacitor over the two measured frames of frontend_tran at tt
+(`make doc-frame`).
 
 ![AOUT over two frames](doc/aout_frame.png)
 
@@ -109,16 +120,21 @@ On a fresh machine with the tools below, from the repository's root:
 
 | Command | What it does |
 |---|---|
-| `make frontend` | the main job: builds the sequencer netlist and the drawn core, runs the whole front end at typical (frontend_tran) and writes doc/aout_frame.png |
+| `make frontend` | the main job: builds the sequencer netlist and the drawn core, runs the whole front end at typical (frontend_tran) into build/signoff/frontend and plots AOUT to build/frontend/aout_frame.png |
 | `make test` | builds, then runs the tests of the measurement, netlist and report code |
 | `make bench BENCH=amp_ac CORNER=ss_cold` | one bench at one corner |
 | `make layout` | writes build/layout/rf_amp.gds and rf_bias.gds from the Magic scripts |
-| `make signoff` | `signoff run` on the whole configuration |
+| `make signoff` | `signoff run` on both configurations |
 | `make crossings` | the shortest bench of each block at the crossings, outside CI; writes doc/crossings.rst |
-| `make model-records` | fits the model at each corner and runs its multi-second records, outside CI; writes doc/model_records.rst |
-| `make seq-flow` | the sequencer through the OpenROAD flow on its own, and doc/rf_seq_layout.png |
-| `make datasheet-runs` | the schematic runs of every bench that a row uses, for the datasheet |
-| `make datasheet` | after `make signoff` and `make datasheet-runs`: writes doc/datasheet_figures.rst and the datasheet's curves |
+| `make model-records` | fits the model at each corner and runs its multi-second records, outside CI; writes doc/model_records.rst and doc/overload.png |
+| `make seq-flow` | the sequencer through the OpenROAD flow on its own |
+| `make datasheet-runs` | the schematic runs of every bench with a deck that a row reads, for the datasheet |
+| `make datasheet` | after `make signoff` and `make datasheet-runs`: writes doc/datasheet_figures.rst, every row of both configurations |
+| `make doc-plots` | the four targets below |
+| `make doc-frame` | doc/aout_frame.png, from frontend_tran at tt (runs `make frontend` when its table is missing) |
+| `make doc-curves` | doc/gain_phase.png, doc/noise_density.png and doc/hp_corner.png, after `make signoff` |
+| `make doc-layout` | doc/rf_amp_layout.png, doc/rf_bias_layout.png and doc/rf_seq_layout.png, from `make layout` and the flow's GDS |
+| `make doc-timing` | doc/powerup_timing.png and the SETTLE timing table doc/powerup_timing.rst |
 
 The project needs ngspice 45, Magic and KLayout, Yosys with read_slang, Icarus Verilog 12 or
 later, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the IHP SG13G2 kit
@@ -166,3 +182,4 @@ doc/failures.rst with their cause. These change the block interfaces:
 |---|---|---|
 | rf_amp | 192.2 x 295.4 um | doc/rf_amp_layout.png |
 | rf_bias | 168.2 x 137.9 um | doc/rf_bias_layout.png |
+| rf_seq, routed | 90.72 x 96.39 um | doc/rf_seq_layout.png |
