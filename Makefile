@@ -1,6 +1,7 @@
 SIGNOFF_CONFIG := signoff/rombo_front.toml
 CORE_CONFIG := signoff/rombo_front_core.toml
 CORNER ?= tt
+JOBS ?= 2
 FRONTEND_OUT := build/signoff/frontend
 FRONTEND_RUNS := $(FRONTEND_OUT)/spec/frontend_tran
 
@@ -45,8 +46,14 @@ crossings: build
 	python3 scripts/crossings.py
 
 # long records of the real-number model, outside CI; writes doc/model_records.rst
-model-records: build
-	python3 scripts/model_records.py $(SIGNOFF_CONFIG)
+# the transistor records that the model's are compared with, from the overload bench
+OVERLOAD_RUNS := build/signoff/records_overload
+
+$(OVERLOAD_RUNS)/spec/overload/tt/run.log:
+	signoff sim $(SIGNOFF_CONFIG) overload --samples 0 --out $(OVERLOAD_RUNS) -j $(JOBS)
+
+model-records: build $(OVERLOAD_RUNS)/spec/overload/tt/run.log
+	python3 scripts/model_records.py $(SIGNOFF_CONFIG) --transistor-runs $(OVERLOAD_RUNS)
 
 # sequencer through the OpenROAD flow
 SEQ_GDS := build/seq_flow/results/ihp-sg13g2/rf_seq/base/6_final.gds
@@ -58,7 +65,6 @@ $(SEQ_GDS): rtl/rf_seq.sv $(wildcard flow/rf_seq/*)
 	python3 scripts/seq_flow.py
 
 # datasheet table, from `make signoff` and the schematic runs below
-JOBS ?= 2
 DATASHEET_BENCHES = $(shell python3 -m rombo.datasheet --deck-benches $(SIGNOFF_CONFIG))
 SIGNOFF_SPEC := build/signoff/rombo_front/spec
 EXTRACTED_VALUES := $(SIGNOFF_SPEC)/values.csv

@@ -139,12 +139,13 @@ reset
 * IR source's supply lowered toward the pin in 20 mV steps
 * The lowest supply at which the corner stays within 5 % and within the row's 0.1 to 1 Hz. A
 * corner that leaves the sweep's range fails its .meas, which then keeps the zero set before it.
+* Each sweep stops once both are passed, because a starved loop has no operating point.
 let supply = ir_pin_v + 0.4
 let ir_within_5pct_v = supply
 let ir_within_row_v = supply
 let open_5pct = 1
 let open_row = 1
-while supply > ir_pin_v - 0.2
+while supply > ir_pin_v - 0.6 and open_5pct + open_row > 0
   alter virsupply dc = $&supply
   ac dec 50 1m 100
   meas ac peak_db max vdb(out)
@@ -164,7 +165,11 @@ while supply > ir_pin_v - 0.2
   let supply = supply - 0.02
 end
 echo "ir_supply_5pct_v = $&ir_within_5pct_v"
-echo "ir_supply_row_v = $&ir_within_row_v"
+if open_row > 0
+  echo "error: the corner stayed inside its row down to the end of the IR sweep"
+else
+  echo "ir_supply_row_v = $&ir_within_row_v"
+end
 alter virsupply dc = $&vdda_v
 
 * I1 sink's return raised toward the pin in 20 mV steps
@@ -173,7 +178,7 @@ let i1_within_5pct_v = ground
 let i1_within_row_v = ground
 let open_5pct = 1
 let open_row = 1
-while ground < i1_pin_v + 0.2
+while ground < i1_pin_v + 0.2 and open_5pct + open_row > 0
   alter vi1supply dc = $&ground
   ac dec 50 1m 100
   meas ac peak_db max vdb(out)
@@ -193,7 +198,11 @@ while ground < i1_pin_v + 0.2
   let ground = ground + 0.02
 end
 echo "i1_return_5pct_v = $&i1_within_5pct_v"
-echo "i1_return_row_v = $&i1_within_row_v"
+if open_row > 0
+  echo "error: the corner stayed inside its row up to the end of the I1 sweep"
+else
+  echo "i1_return_row_v = $&i1_within_row_v"
+end
 .endc
 
 .end

@@ -149,9 +149,9 @@ sign-off and are listed in Crossings.
 Electrode and input range
 -------------------------
 
-"Electrode to output" means through the bench electrode below, driven from the tissue, with the
-tissue on VCM. Every channel bench uses it, and amp_noise makes its resistors noiseless, so the
-noise rows give the channel's own noise.
+"Electrode to output" means from the tissue through the bench electrode below to OUT, with the
+tissue held at VCM. Every channel bench uses this electrode. amp_noise makes its two resistors
+noiseless, so the noise rows give the front end's own noise.
 
 .. list-table:: Bench electrode
    :header-rows: 1
@@ -169,31 +169,47 @@ noise rows give the channel's own noise.
      - 1 Gohm
      - the double layer and the channel's IN pin
 
-OUT rests at VCM and swings down only, to about 1.05 V, so a positive electrode step moves OUT
-down by about 193 times the step and the largest negative-going output is about 1.35 V (about
-7 mV at the electrode). An output above VCM is pulled back by M1, whose current grows
-exponentially with OUT - INN, so negative electrode steps are compressed within milliseconds and
-no signal level is placed above VCM.
+OUT rests at VCM and swings down only. The voltage plan places every signal level between VCM
+and 1.05 V at OUT, where the follower and the buffer keep AOUT between 2.6 and 1.2 V at every
+corner, so the largest negative-going output is about 1.35 V, or about 7 mV at the electrode.
+A positive electrode step moves OUT down. An output above VCM is pulled back by M1, whose
+current grows exponentially with OUT - INN, so negative electrode steps are compressed within
+milliseconds and no signal level is placed above VCM.
 
-The linearity bench steps the electrode over 0.1 ms and reads OUT 1 ms later, taking off the drift
-of a run without a step and comparing each gain with that of a 0.5 mV step. The range for 1 %
-gain error is given below (linearity, ``signoff sim signoff/rombo_front.toml linearity --corner
-tt --samples 0``, extracted core, tt only).
+The linearity bench steps the electrode over 0.1 ms and reads OUT and AOUT 1 ms later, with the
+channel's follower selected and the buffer driving the 10 pF sample capacitor. It takes off the
+drift of a run without a step (0.055 mV at OUT in 1 ms) and compares each gain with that of a
+0.5 mV step. The range for 1 % gain error is below (linearity, ``signoff sim
+signoff/rombo_front.toml linearity --corner CORNER --samples 0``, extracted core).
 
-.. list-table:: Input range for 1 % gain error, tt
+.. list-table:: Input range for 1 % gain error
    :header-rows: 1
 
    * - Direction
+     - Corner
      - Electrode step
-     - OUT swing from VCM
-   * - OUT down (positive electrode step)
-     - LINEARITY_DOWN_STEP
-     - LINEARITY_DOWN_SWING
+     - Swing at OUT
+     - Swing at AOUT
+   * - OUT down (positive electrode step), through to AOUT
+     - tt
+     - 9.06 mV
+     - 1.75 V
+     - 1.73 V
+   * - OUT down, the channel alone
+     - tt
+     - 10.2 mV
+     - 1.97 V
+     -
    * - OUT up (negative electrode step)
-     - LINEARITY_UP_STEP
-     - LINEARITY_UP_SWING
-
-The small-step gain is LINEARITY_GAIN V/V in this run. ss_cold and ff_hot were not run.
+     - tt
+     - 0.575 mV
+     - 0.111 V
+     - 0.109 V
+LINEARITY_SS_COLD
+At tt the gain error stays under 0.07 % from 0.5 to 8 mV at OUT and under 0.08 % at AOUT, so
+the chain is linear well past the planned window. Its range at AOUT is set after the channel,
+where AOUT stops at 0.82 V. Upward, 0.75 mV already compresses the gain by 3.2 % within 1 ms. The small-step
+gain in this run is 192.8 from the electrode to OUT and 190.6 to AOUT. ff_hot was not run.
 
 VCM
 ---
@@ -224,24 +240,108 @@ Bias currents IR and I1
 -----------------------
 
 IR flows into the bias loop's reference diode, and its copy through R sets R*IR, near 2 VT, in
-the exponent of M1's conductance. I1 is drawn out of the gate line of M1 and M2 at the I1 pin (VG inside rf_bias).
-With a common bulk the loop makes the corner proportional to I1 * exp(-R*IR/VT),
-so a relative error e in IR moves the corner by about -(R*IR/VT) e, that is -2e, an error e in
-I1 moves it by e, and a leakage current out of the I1 pin adds to I1 directly. Both currents are
-proportional to absolute temperature in every bench (0.5 uA and 30 pA at 37 C).
+the exponent of M1's conductance. I1 is drawn out of the gate line of M1 and M2 at the I1 pin
+(VG inside rf_bias). With a common bulk the loop makes the corner proportional to
+I1 * exp(-R*IR/VT), so a relative error e in IR moves the corner by about -(R*IR/VT) e, that is
+-2e, an error e in I1 moves it by e, and a leakage current out of the I1 pin adds to I1
+directly. Both currents are proportional to absolute temperature in every bench (0.5 uA and
+30 pA at 37 C).
 
 The bias_compliance bench gives the pin voltages at the operating point, the corner's
 sensitivity to each current (between 20 % high and 20 % low) and the headroom each source needs
 (``signoff sim signoff/rombo_front.toml bias_compliance --samples 0``, extracted core, at each
 corner's own temperature). Each source is modelled as a current with a 25 mV knee, which gives
 98 % of its current at 0.1 V across it. The IR source's supply is lowered toward the pin, and
-the I1 sink's return is raised toward it, until the corner moves by 5 %.
+the I1 sink's return is raised toward it, in 20 mV steps until the corner has moved by 5 % and
+has left 0.1 to 1 Hz.
 
-COMPLIANCE_TABLE
+.. list-table:: IR and I1 at the operating point (bias_compliance, extracted core)
+   :header-rows: 1
+
+   * - Quantity
+     - tt, 37 C
+     - ss_cold, 0 C
+     - ff_hot, 50 C
+   * - IR pin voltage
+     - 1.991 V
+     - 2.100 V
+     - 1.867 V
+   * - R*IR / VT
+     - 1.87
+     - 2.54
+     - 1.36
+   * - corner's sensitivity to IR, d ln f_HP / d ln IR
+     - -1.90
+     - -2.55
+     - -1.44
+   * - lowest supply of the IR source, corner within 5 %
+     - 2.09 V
+     - 2.20 V
+     - 1.95 V
+   * - lowest supply of the IR source, corner within 0.1 to 1 Hz
+     - 1.75 V
+     - 1.78 V
+     - 1.77 V
+   * - I1 pin voltage (VG)
+     - 2.270 V
+     - 2.140 V
+     - 2.332 V
+   * - corner's sensitivity to I1, d ln f_HP / d ln I1
+     - 1.04
+     - 1.06
+     - 1.05
+   * - corner moved by 3 pA drawn out of the I1 pin
+     - +10.3 %
+     - +9.4 %
+     - +10.6 %
+   * - highest return of the I1 sink, corner within 5 %
+     - 2.19 V
+     - 2.04 V
+     - 2.25 V
+   * - highest return of the I1 sink, corner within 0.1 to 1 Hz
+     - 2.31 V
+     - 2.12 V
+     - 2.39 V
+
+A source that holds its current within 2 % at 0.1 V across it therefore keeps the corner within
+5 % while the IR source's supply is at least 2.2 V, which VDDA gives at every corner, and while
+the I1 sink returns at least 0.1 V below VG (2.04 V at ss_cold), so a sink returned to VSS has
+about 2 V to spare. The sensitivities follow the law, with R*IR/VT set by the corner of rhigh and the
+temperature (1.36 to 2.54) rather than 2.
 
 The tolerance of each current follows from the sensitivities and the extremes of the corner
 over mismatch (0.138 Hz at ss_cold and 0 C, 0.691 Hz at ff_hot and 50 C, extracted core, from
-the sign-off run that README names): TOLERANCE_TEXT
+the sign-off run that README names). With the
+measured sensitivities, each of these alone takes the whole margin to 0.1 or 1 Hz:
+
+.. list-table:: Tolerance of each current, alone
+   :header-rows: 1
+
+   * - Error
+     - Moves the corner
+     - Limit reached at
+     - Tolerance
+   * - IR low
+     - up
+     - ff_hot, 50 C
+     - 22 % low
+   * - IR high
+     - down
+     - ss_cold, 0 C
+     - 13 % high
+   * - I1 low
+     - down
+     - ss_cold, 0 C
+     - 26 % low (6.9 pA)
+   * - I1 high
+     - up
+     - ff_hot, 50 C
+     - 42 % high (13 pA)
+
+A leakage current drawn out of the I1 pin adds to I1 and one into the pin subtracts from it, so
+the I1 pin tolerates at most 13 pA of leakage out of it at 50 C and 6.9 pA into it at 0 C,
+with nothing left for the tolerance of I1 itself. Tolerances past 20 % are extrapolated along
+the measured sensitivity.
 
 Clock and sampling
 ------------------

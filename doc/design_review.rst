@@ -425,3 +425,42 @@ draw 0.5 uA more for the VBN line.
      - under 4 pF
      - input device Cgg 1.72 pF; no divider loss seen in the gain
      - not measured directly
+
+Documents for an integrator
+---------------------------
+
+The review of the drawn core tried the README's commands and the datasheet as a new user would.
+Its finding on the documents (D5) and the state of each part:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 36 34
+
+   * - Failing case
+     - Fix
+     - Test or run
+   * - ``make frontend`` rewrote the committed doc/aout_frame.png.
+     - The main job writes under build/ only. Each committed picture is remade by its own
+       target (doc-frame, doc-curves, doc-layout, doc-timing, model-records), which README
+       names.
+     - A clone of the branch is unchanged after ``make build`` and the plot step of
+       ``make frontend``; ``make -n frontend`` writes under build/ only.
+   * - The datasheet left out rows that README gives (the core's gain, the stretch rows).
+     - The datasheet's table is made from every row of both configurations and the files they
+       include, stretch rows marked, with each row's view and run, and the generator fails on a
+       row that no run gives.
+     - tests/test_datasheet.py. The table itself is remade by ``make datasheet`` after the
+       next sign-off run.
+   * - The datasheet did not state the electrode model, the input range, VCM's source, IR and
+       I1, the clock's duty cycle, the sampling instant, SETTLE's times, power at 3.6 V or the
+       current of each supply.
+     - Sections for each, with two new design benches (linearity, bias_compliance) and
+       frontend_tran's per-supply currents (idda_ua, iddd_ua).
+     - linearity at tt, bias_compliance and frontend_tran at tt and ff_hot, extracted core.
+       The load on VCM waits for the ground_coupling bench.
+   * - Legends covered data, two noise curves overlapped, and the layout pictures had no scale
+       or readable pins.
+     - Legends above or beside the axes, each corner with its own line style and marker,
+       layout pictures from the GDS with their pin labels and a scale bar.
+     - doc-layout and doc-frame remade. The curves and overload pictures are remade with
+       their next runs (doc-curves, model-records).

@@ -278,3 +278,33 @@ Chip-level rules in the block check
    which a 90 um block does not carry. seq_flow prints them as layout_density_markers and leaves
    them out of violations. Any marker of another rule counts, and a marker of a rule that the
    script does not know fails the run.
+
+Benches and documents
+---------------------
+
+Main job rewrote a committed picture
+   ``make frontend`` plotted AOUT into doc/aout_frame.png, so every run of the main job left a
+   clone changed. It now plots into build/frontend/aout_frame.png, and the committed picture is
+   remade by ``make doc-frame`` only. Every other committed picture has its own target.
+
+A negative value in compose is read as a subtraction
+   The first linearity run made twelve steps instead of nineteen, the last of 4.25 mV, because
+   ngspice read "7.5m -0.1m -0.2m" in compose as one difference. Each negative value now stands
+   in parentheses.
+
+Small-step reference lost in drift
+   With a 0.1 mV step as the reference, the 2 mV step of linearity read 0.3 % high. OUT drifts
+   by 0.055 mV in 1 ms with no step at all (tt, extracted core), which is 0.3 % of a 19 mV
+   swing. A run without a step is now taken off every run, and the reference step is 0.5 mV.
+
+Corner sensitivity lost in the operating point's scatter
+   With each current moved by 5 %, bias_compliance gave an I1 sensitivity of 0.46 at ss_cold,
+   while a 3 pA leak (11 % of I1) moved the corner by 9.4 %. Re-solving the operating point at
+   unchanged conditions moves the corner by up to 1.3 % (tt), a quarter of what a 5 % step
+   gives. The currents are now moved 20 % either way.
+
+A starved bias loop has no operating point
+   The first compliance sweeps ran a fixed range. At tt and ss_cold the I1 sweep went on after
+   the corner had left its row, and once the sink's return came within about 0.1 V of VG the
+   operating point failed and the run failed with it. Each sweep now stops once the corner has
+   left both its 5 % band and its row.
