@@ -9,7 +9,7 @@ import csv
 import math
 import sys
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 HEADER = ["row", "where", "value", "unit", "netlist"]
@@ -103,7 +103,7 @@ class Summary:
     run: str = ""
 
 
-def summarise(entries, nominal_temp=37.0, run=""):
+def summarise(entries, nominal_temp=37.0):
     groups = {}
     for entry in entries:
         groups.setdefault(entry.row, []).append(entry)
@@ -113,7 +113,7 @@ def summarise(entries, nominal_temp=37.0, run=""):
         typical = [e.value for e in group if e.corner == TYPICAL and e.sample is None
                    and e.temp in (None, nominal_temp)]
         result[row] = Summary(min(values), typical[0] if typical else None, max(values),
-                              len(values), group[0].unit, run)
+                              len(values), group[0].unit)
     return result
 
 
@@ -221,15 +221,21 @@ def group_views(group):
     for name, files in group["views"]:
         if not files:
             raise RunError(f"view {name} of {group['config']} has no runs")
-        summaries = {}
+        entries, runs, places = [], {}, {}
         for path in files:
             run = run_name(path)
-            for row, summary in summarise(read_values(path), run=run).items():
-                if row in summaries:
-                    raise RunError(f"row {row} of view {name} comes from two runs, "
-                                   f"{summaries[row].run} and {run}")
-                summaries[row] = summary
-                placed.setdefault(row, run)
+            for entry in read_values(path):
+                place = (entry.row, entry.corner, entry.temp, entry.sample)
+                if place in places:
+                    raise RunError(f"row {entry.row} at {entry.corner} is given twice in view {name}, "
+                                   f"by {places[place]} and {run}")
+                places[place] = run
+                entries.append(entry)
+                if run not in runs.setdefault(entry.row, []):
+                    runs[entry.row].append(run)
+                placed.setdefault(entry.row, run)
+        summaries = {row: replace(summary, run=", ".join(runs[row]))
+                     for row, summary in summarise(entries).items()}
         views.append((name, summaries))
     return views, placed
 

@@ -113,11 +113,20 @@ def test_a_figure_of_no_row_fails(tmp_path):
               "-o", str(tmp_path / "figures.rst")])
 
 
-def test_a_row_from_two_runs_of_one_view_fails(tmp_path):
-    with pytest.raises(RunError, match="two runs"):
+def test_a_figure_given_twice_in_one_view_fails(tmp_path):
+    with pytest.raises(RunError, match="given twice"):
         main(["--config", str(CASES / "front.toml"),
               "--view", "extracted", str(RUNS / "rombo_front/spec/values.csv"),
               str(RUNS / "stray/spec/values.csv"), "-o", str(tmp_path / "figures.rst")])
+
+
+def test_a_row_split_over_runs_names_each_run(tmp_path):
+    output = tmp_path / "figures.rst"
+    main(["--config", str(CASES / "core.toml"),
+          "--view", "extracted", str(RUNS / "core_tt/spec/values.csv"),
+          str(RUNS / "core_corners/spec/values.csv"), "-o", str(output)])
+    core = cells(output.read_text(), "midband gain of the drawn core")
+    assert core[2:8] == ["extracted", "45.84", "45.86", "45.87", "3", "core_tt, core_corners"]
 
 
 def test_a_view_before_any_configuration_is_refused(tmp_path):
