@@ -178,7 +178,7 @@ milliseconds and no signal level is placed above VCM.
 
 The linearity bench steps the electrode over 0.1 ms and reads OUT and AOUT 1 ms later, with the
 channel's follower selected and the buffer driving the 10 pF sample capacitor. It takes off the
-drift of a run without a step (0.055 mV at OUT in 1 ms) and compares each gain with that of a
+drift of a run without a step (0.055 mV at OUT in 1 ms at tt) and compares each gain with that of a
 0.5 mV step. The range for 1 % gain error is below (linearity, ``signoff sim
 signoff/rombo_front.toml linearity --corner CORNER --samples 0``, extracted core).
 
@@ -205,11 +205,28 @@ signoff/rombo_front.toml linearity --corner CORNER --samples 0``, extracted core
      - 0.575 mV
      - 0.111 V
      - 0.109 V
-LINEARITY_SS_COLD
+   * - OUT down, through to AOUT
+     - ss_cold
+     - 8.51 mV
+     - 1.64 V
+     - 1.62 V
+   * - OUT down, the channel alone
+     - ss_cold
+     - 10.4 mV
+     - 2.00 V
+     -
+   * - OUT up
+     - ss_cold
+     - 0.61 mV
+     - 0.118 V
+     - 0.114 V
+
 At tt the gain error stays under 0.07 % from 0.5 to 8 mV at OUT and under 0.08 % at AOUT, so
 the chain is linear well past the planned window. Its range at AOUT is set after the channel,
-where AOUT stops at 0.82 V. Upward, 0.75 mV already compresses the gain by 3.2 % within 1 ms. The small-step
-gain in this run is 192.8 from the electrode to OUT and 190.6 to AOUT. ff_hot was not run.
+where AOUT stops at 0.82 V at tt and 0.89 V at ss_cold, so the planned window of 1.35 V at OUT
+keeps a margin of about 0.3 V at the slowest corner. Upward, 0.75 mV already compresses the
+gain by 3.2 % within 1 ms at tt. The small-step gain is 192.8 from the electrode to OUT and
+190.6 to AOUT at tt, and 192.5 and 190.1 at ss_cold. ff_hot was not run.
 
 VCM
 ---
@@ -360,8 +377,8 @@ Clock and sampling
    * - Frame
      - four slots, 7.08 us
    * - ADC sampling
-     - AOUT is held from 1.5 us after the rising edge that starts a slot until that slot's last
-       rising edge; the ADC's sample switch must open within that window
+     - The ADC's sample switch must open between 1.5 us after the rising edge that starts a slot
+       and the next rising edge, which ends it.
    * - SYNC
      - rises on the edge that ends channel 4's slot and falls one period later
    * - Reset
@@ -370,9 +387,9 @@ Clock and sampling
 
 The sequencer's flops use the rising edge only, and the falling edge drives nothing. Every bench
 (frontend_tran, seq_spice and the Icarus benches seq_bench and seq_reset) clocks it at 50 % duty
-cycle with 2 ns edges. Other duty cycles were not run. The routed block is timed for the
-period only (seq_flow), with a setup slack of 1237.8 ns, so a high or low time of several
-hundred nanoseconds leaves the logic timing unchanged.
+cycle with 2 ns edges. Other duty cycles were not run. The routed block is timed for the clock
+period only (seq_flow, setup slack 1237.8 ns), and no bench checks the cell library's minimum
+pulse width.
 
 The selects change on one clock edge, and the level shifters open a row switch faster than they
 close one, so two channels never share the column (9.7 to 13.7 ns break before make over the
@@ -387,9 +404,10 @@ Power-up and SETTLE
 
 SETTLE is not driven by the sequencer. The system raises it at power-up and after an overload.
 While it is high the switch across C3 holds every channel's OUT at INN, so the channels reach
-their operating point while the supplies and the bias loop come up. VDDD and SETTLE must be up
-before VDDA starts to rise, because the level shifter of SETTLE runs from VDDD. VDDA, VCM, IR and
-I1 then rise together. The bias loop settles 2.5 to 2.7 ms after the supply ramp (bias_start,
+their operating point while the supplies and the bias loop come up. The benches ramp VDDD and
+SETTLE up within 0.1 ms and VDDA, VCM, IR and I1 together over 1 ms, all from the same start.
+Other orders were not run. SETTLE's level shifter takes its input on VDDD, so SETTLE takes effect only
+once VDDD is up. The bias loop settles 2.5 to 2.7 ms after the supply ramp (bias_start,
 extracted core), and SETTLE must stay high for t_hold after VDDA, VCM, IR and I1 are up. After an
 overload the system pulses SETTLE high for t_pulse.
 

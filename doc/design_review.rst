@@ -462,5 +462,5 @@ Its finding on the documents (D5) and the state of each part:
        or readable pins.
      - Legends above or beside the axes, each corner with its own line style and marker,
        layout pictures from the GDS with their pin labels and a scale bar.
-     - doc-layout and doc-frame remade. The curves and overload pictures are remade with
-       their next runs (doc-curves, model-records).
+     - doc-layout, doc-frame and doc-curves remade, the curves from ``signoff sim
+       signoff/rombo_front.toml amp_ac amp_noise`` with 16 samples (extracted core).

@@ -32,10 +32,10 @@ TABLE = """\
    * - Interval
      - Symbol
      - Value
-   * - VDDD and SETTLE high before VDDA starts to rise
+   * - VDDD and SETTLE ramp from zero
      - t_logic
-     - at least {logic:g} ms
-   * - VDDA, VCM, IR and I1 ramp from zero together
+     - {logic:g} ms in the benches
+   * - VDDA, VCM, IR and I1 ramp from zero together, from the same start
      - t_ramp
      - {ramp:g} ms in the benches
    * - SETTLE held high after VDDA, VCM, IR and I1 are up
@@ -49,12 +49,12 @@ TABLE = """\
 
 def waveforms():
     """Time points and levels (0 to 1) of each trace, in milliseconds of the drawing."""
-    up = LOGIC_RAMP_MS + ANALOG_RAMP_MS
+    up = ANALOG_RAMP_MS
     release = up + HOLD_MS
     overload = release + AFTER_MS + GAP_MS
     pulse_end = overload + 0.2 + PULSE_MS
     end = pulse_end + AFTER_MS
-    analog = ([0, LOGIC_RAMP_MS, up, end], [0, 0, 1, 1])
+    analog = ([0, up, end], [0, 1, 1])
     traces = {
         "VDDD": ([0, LOGIC_RAMP_MS, end], [0, 1, 1]),
         "VDDA": analog,
@@ -63,10 +63,10 @@ def waveforms():
         "SETTLE": ([0, LOGIC_RAMP_MS, release, release, overload + 0.2, overload + 0.2, pulse_end,
                     pulse_end, end],
                    [0, 1, 1, 0, 0, 1, 1, 0, 0]),
-        "OUT": ([0, LOGIC_RAMP_MS, up, release, release + 0.3, release + AFTER_MS, overload,
+        "OUT": ([0, up, release, release + 0.3, release + AFTER_MS, overload,
                  overload + 0.05, overload + 0.2, overload + 1.5, pulse_end, pulse_end + 0.3,
                  pulse_end + AFTER_MS, end],
-                [0, 0, 0.75, 0.75, 0.79, 0.76, 0.75, 0.05, 0.05, 0.75, 0.75, 0.78, 0.755, 0.75]),
+                [0, 0.75, 0.75, 0.79, 0.76, 0.75, 0.05, 0.05, 0.75, 0.75, 0.78, 0.755, 0.75]),
     }
     marks = {"up": up, "release": release, "overload": overload, "pulse_end": pulse_end, "end": end}
     return traces, marks
