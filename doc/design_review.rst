@@ -463,4 +463,6 @@ Its finding on the documents (D5) and the state of each part:
      - Legends above or beside the axes, each corner with its own line style and marker,
        layout pictures from the GDS with their pin labels and a scale bar.
      - doc-layout, doc-frame and doc-curves remade, the curves from ``signoff sim
-       signoff/rombo_front.toml amp_ac amp_noise`` with 16 samples (extracted core).
+       signoff/rombo_front.toml amp_ac amp_noise`` with 16 samples (extracted core). The
+       overload picture is remade from the model and the overload bench at tt, whose records
+       match Model records.
