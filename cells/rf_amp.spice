@@ -89,11 +89,13 @@ XM1_19 M1_18 VG M1_19 VCM sg13_hv_pmos w=1u l=2u
 XM1_20 M1_19 VG INN VCM sg13_hv_pmos w=1u l=2u
 
 * fast settle
-* SETN low closes XSW across C3, so the OTA holds INN and FB together. On release XSWD, with
-* drain and source on INN, takes back the channel and overlap charge that XSW leaves on INN.
-* Both sit in M1's well on VCM, so their junctions on INN carry no bias.
-XSW FB SETN INN VCM sg13_hv_pmos w=0.73u l=0.4u $ small, its charge lands on 200 fF
-XSWD INN SETP INN VCM sg13_hv_pmos w=0.3u l=0.4u $ 0.3/0.73 of XSW centres the release step over corners and 0 to 50 C
+* SETN low closes XSW across C3 and XSWI from IN to VCM. rf_bias raises SETN slowly through
+* the switches' cut-off, so their channel charge returns through the still conducting switch,
+* and only the overlap charge of the rest of the swing reaches INN. No device has both
+* terminals on INN. Both sit in M1's well on VCM, so their junctions on INN and IN carry no bias.
+* SETP is not used in the channel.
+XSW FB SETN INN VCM sg13_hv_pmos w=0.15u l=0.4u $ narrowest the kit draws, its overlap charge sets the release step
+XSWI IN SETN VCM VCM sg13_hv_pmos w=0.15u l=0.4u $ sets the electrode's charge, so IN ends at VCM whatever its parasitics
 
 * load
 XCL1 OUT VSS cap_cmim w=30u l=30u $ three 1.35 pF plates, 4.06 pF, put the low-pass corner near 10 kHz

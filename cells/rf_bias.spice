@@ -71,17 +71,52 @@ XM2S VG VG S2 VCM sg13_hv_pmos w=1u l=2u
 XM2T VG VG S2 VCM sg13_hv_pmos w=1u l=2u
 
 * fast settle
-* SETTLE is shifted to VDDA and drives the switch across C3 in every channel. SETN and SETP
-* come from one latch node through two equal inverters, so their edges are one gate delay apart
-* and the dummy in each channel cancels the switch's charge.
+* While SETTLE is high, SETN holds the switches in every channel closed and a 4 nA sink pulls VG
+* down by about 0.2 V, so every M1 unit conducts about a hundred times harder and the chains
+* refill within milliseconds. When SETTLE falls the sink lets go first. SETN is then charged
+* from VCM by ten M1 units, so the switches stay closed for a time that scales with the chains'
+* own time constant while VG returns and the chains settle at its final value. As SETN nears
+* VCM the switches cut off slowly, and once XMSE, a copy of the switch, drops below the 10 nA of
+* XMSK, SETN is taken to VDDA and the units are cut off from it. While VG returns the units
+* conduct harder and T jumps by about a fifth of its swing, which XCT keeps small.
 XINV SETTLEB SETTLE VDDD VSS sg13g2_inv_1 $ smallest kit inverter, drives one pull-down
 XMN5 LA SETTLE VSS VSS sg13_hv_nmos w=2u l=0.45u $ pulls down against the weak latch at 1.08 V
 XMN6 LB SETTLEB VSS VSS sg13_hv_nmos w=2u l=0.45u $ pulls down against the weak latch at 1.08 V
 XMP5 LA LB VDDA VDDA sg13_hv_pmos w=0.3u l=6u $ weak so the pull-downs win at ss and 0 C
 XMP6 LB LA VDDA VDDA sg13_hv_pmos w=0.3u l=6u $ weak so the pull-downs win at ss and 0 C
-XMN7 SETN LB VSS VSS sg13_hv_nmos w=1u l=0.45u $ equal rise and fall into four channels
-XMP7 SETN LB VDDA VDDA sg13_hv_pmos w=2u l=0.4u $ equal rise and fall into four channels
-XMN8 SETP SETN VSS VSS sg13_hv_nmos w=1u l=0.45u $ matches XMN7
-XMP8 SETP SETN VDDA VDDA sg13_hv_pmos w=2u l=0.4u $ matches XMP7
+
+* gate line pulled down while SETTLE is high
+XMS1 SD VBN VSS VSS sg13_hv_nmos w=0.3u l=40u $ 1/133 of a VBN unit, about 4 nA
+XMS2 VG LB SD VSS sg13_hv_nmos w=1u l=4u $ long switch, off-state leakage far below I1
+
+* hold timer, ten M1 units into T and SETN
+XMT1 T VG VCM VCM sg13_hv_pmos w=1u l=2u $ M1 unit, one of 10
+XMT2 T VG VCM VCM sg13_hv_pmos w=1u l=2u
+XMT3 T VG VCM VCM sg13_hv_pmos w=1u l=2u
+XMT4 T VG VCM VCM sg13_hv_pmos w=1u l=2u
+XMT5 T VG VCM VCM sg13_hv_pmos w=1u l=2u
+XMT6 T VG VCM VCM sg13_hv_pmos w=1u l=2u
+XMT7 T VG VCM VCM sg13_hv_pmos w=1u l=2u
+XMT8 T VG VCM VCM sg13_hv_pmos w=1u l=2u
+XMT9 T VG VCM VCM sg13_hv_pmos w=1u l=2u
+XMT10 T VG VCM VCM sg13_hv_pmos w=1u l=2u
+XCT T VSS cap_cmim w=4u l=4u $ 24 fF, with the wiring it sets the hold
+XMN7 T LB VSS VSS sg13_hv_nmos w=1u l=2u $ long, so its off-state leakage stays far below the units' current
+XMN9 SETN LB VSS VSS sg13_hv_nmos w=1u l=2u $ wins against XMPU
+XMPI SETN Z T VDDA sg13_hv_pmos w=1u l=2u $ joins SETN to T until SETN is taken to VDDA
+
+* cut-off sense and release of SETN to VDDA
+XMSE Y T VCM VCM sg13_hv_pmos w=0.15u l=0.4u $ copy of the channel switch, on T so that SETN's rise does not feed back
+XMSK Y VBN VSS VSS sg13_hv_nmos w=0.3u l=15u $ 1/50 of a VBN unit, 10 nA
+XMZN Z Y VSS VSS sg13_hv_nmos w=1u l=4u $ long, its gate slows Y, which the transient otherwise failed to follow
+XMZP Z Y VDDA VDDA sg13_hv_pmos w=0.3u l=6u $ weak, about 0.3 uA while Y is at VCM
+XMWN W Z VSS VSS sg13_hv_nmos w=1u l=0.45u
+XMWP W Z VDDA VDDA sg13_hv_pmos w=2u l=0.4u
+XMPC PU VBP VDDA VDDA sg13_hv_pmos w=0.3u l=10u $ 1/133 of a VBP unit, about 4 nA, so SETN's last rise takes microseconds
+XMPU SETN W PU VDDA sg13_hv_pmos w=0.3u l=4u $ long, a 0.4 um device leaked tens of pA into SETN at ff and 50 C
+
+* setp, high while SETTLE is held
+XMN8 SETP LA VSS VSS sg13_hv_nmos w=1u l=0.45u
+XMP8 SETP LA VDDA VDDA sg13_hv_pmos w=2u l=0.4u
 
 .ends
