@@ -94,8 +94,8 @@ XM1_20 M1_19 VG INN VCM sg13_hv_pmos w=1u l=2u
 * and only the overlap charge of the rest of the swing reaches INN. No device has both
 * terminals on INN. Both sit in M1's well on VCM, so their junctions on INN and IN carry no bias.
 * SETP is not used in the channel.
-XSW FB SETN INN VCM sg13_hv_pmos w=0.15u l=0.4u $ narrowest the kit draws, its overlap charge sets the release step
-XSWI IN SETN VCM VCM sg13_hv_pmos w=0.15u l=0.4u $ sets the electrode's charge, so IN ends at VCM whatever its parasitics
+XSW FB SETN INN VCM sg13_hv_pmos w=0.3u l=0.4u $ narrow, its overlap charge sets the release step; at 0.15 um the generator breaks M1.b
+XSWI IN SETN VCM VCM sg13_hv_pmos w=0.3u l=0.4u $ sets the electrode's charge, so IN ends at VCM whatever its parasitics
 
 * load
 XCL1 OUT VSS cap_cmim w=30u l=30u $ three 1.35 pF plates, 4.06 pF, put the low-pass corner near 10 kHz

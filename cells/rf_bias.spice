@@ -71,8 +71,8 @@ XM2S VG VG S2 VCM sg13_hv_pmos w=1u l=2u
 XM2T VG VG S2 VCM sg13_hv_pmos w=1u l=2u
 
 * fast settle
-* While SETTLE is high, SETN holds the switches in every channel closed and a 4 nA sink pulls VG
-* down by about 0.2 V, so every M1 unit conducts about a hundred times harder and the chains
+* While SETTLE is high, SETN holds the switches in every channel closed and a 12 nA sink pulls VG
+* down by about 0.25 V, so every M1 unit conducts several hundred times harder and the chains
 * refill within milliseconds. When SETTLE falls the sink lets go first. SETN is then charged
 * from VCM by ten M1 units, so the switches stay closed for a time that scales with the chains'
 * own time constant while VG returns and the chains settle at its final value. As SETN nears
@@ -86,8 +86,8 @@ XMP5 LA LB VDDA VDDA sg13_hv_pmos w=0.3u l=6u $ weak so the pull-downs win at ss
 XMP6 LB LA VDDA VDDA sg13_hv_pmos w=0.3u l=6u $ weak so the pull-downs win at ss and 0 C
 
 * gate line pulled down while SETTLE is high
-XMS1 SD VBN VSS VSS sg13_hv_nmos w=0.3u l=40u $ 1/133 of a VBN unit, about 4 nA
-XMS2 VG LB SD VSS sg13_hv_nmos w=1u l=4u $ long switch, off-state leakage far below I1
+XMS1 SD VBN VSS VSS sg13_hv_nmos w=1u l=40u $ 1/40 of a VBN unit, about 12 nA
+XMS2 VG LB SD VSS sg13_hv_nmos w=1u l=40u $ long switch, off-state leakage far below I1
 
 * hold timer, ten M1 units into T and SETN
 XMT1 T VG VCM VCM sg13_hv_pmos w=1u l=2u $ M1 unit, one of 10
@@ -101,19 +101,20 @@ XMT8 T VG VCM VCM sg13_hv_pmos w=1u l=2u
 XMT9 T VG VCM VCM sg13_hv_pmos w=1u l=2u
 XMT10 T VG VCM VCM sg13_hv_pmos w=1u l=2u
 XCT T VSS cap_cmim w=4u l=4u $ 24 fF, with the wiring it sets the hold
-XMN7 T LB VSS VSS sg13_hv_nmos w=1u l=2u $ long, so its off-state leakage stays far below the units' current
-XMN9 SETN LB VSS VSS sg13_hv_nmos w=1u l=2u $ wins against XMPU
-XMPI SETN Z T VDDA sg13_hv_pmos w=1u l=2u $ joins SETN to T until SETN is taken to VDDA
+XMN7 T LB VSS VSS sg13_hv_nmos w=2u l=2u $ long, so its off-state leakage stays far below the units' current
+XMN9 SETN LB VSS VSS sg13_hv_nmos w=2u l=2u $ wins against XMPU
+XMPI SETN Z T VDDA sg13_hv_pmos w=0.3u l=6u $ narrow, its drain junction leaks little into SETN
 
 * cut-off sense and release of SETN to VDDA
-XMSE Y T VCM VCM sg13_hv_pmos w=0.15u l=0.4u $ copy of the channel switch, on T so that SETN's rise does not feed back
-XMSK Y VBN VSS VSS sg13_hv_nmos w=0.3u l=15u $ 1/50 of a VBN unit, 10 nA
-XMZN Z Y VSS VSS sg13_hv_nmos w=1u l=4u $ long, its gate slows Y, which the transient otherwise failed to follow
+XMSE Y T VCM VCM sg13_hv_pmos w=0.3u l=0.4u $ copy of the channel switch, on T so that SETN's rise does not feed back
+XMSK Y VBN VSS VSS sg13_hv_nmos w=1u l=40u $ 1/40 of a VBN unit, about 12 nA
+XMZN Z Y VSS VSS sg13_hv_nmos w=1u l=40u $ long, its gate slows Y, which the transient otherwise failed to follow
 XMZP Z Y VDDA VDDA sg13_hv_pmos w=0.3u l=6u $ weak, about 0.3 uA while Y is at VCM
 XMWN W Z VSS VSS sg13_hv_nmos w=1u l=0.45u
 XMWP W Z VDDA VDDA sg13_hv_pmos w=2u l=0.4u
-XMPC PU VBP VDDA VDDA sg13_hv_pmos w=0.3u l=10u $ 1/133 of a VBP unit, about 4 nA, so SETN's last rise takes microseconds
-XMPU SETN W PU VDDA sg13_hv_pmos w=0.3u l=4u $ long, a 0.4 um device leaked tens of pA into SETN at ff and 50 C
+XMPC PU VBP VDDA VDDA sg13_hv_pmos w=0.3u l=6u $ 1/40 of a VBP unit, about 12 nA, so SETN rises over microseconds
+XMPU SETN W PU VDDA sg13_hv_pmos w=0.3u l=6u $ narrow, a 4 um device leaked 25 pA into SETN at ff and 50 C
+XMCL VCM VCM SETN VDDA sg13_hv_pmos w=4u l=2u $ holds SETN near VCM plus a threshold, which shortens the swing past cut-off at 3.3 and 3.6 V
 
 * setp, high while SETTLE is held
 XMN8 SETP LA VSS VSS sg13_hv_nmos w=1u l=0.45u

@@ -91,10 +91,8 @@ set nmir [magic::gencell_makecell sg13g2::sg13_hv_nmos w 2 l 24 nf 1 guard 1 dop
 set pstack [magic::gencell_makecell sg13g2::sg13_hv_pmos w 12 l 2 nf 8 guard 1 doports 0]
 set pcas [magic::gencell_makecell sg13g2::sg13_hv_pmos w 4 l 2 nf 2 guard 1 doports 0]
 set punit [magic::gencell_makecell sg13g2::sg13_hv_pmos w 1 l 2 nf 1 guard 0 doports 0]
-set psw [magic::gencell_makecell sg13g2::sg13_hv_pmos w 0.73 l 0.4 nf 1 guard 0 \
+set psw [magic::gencell_makecell sg13g2::sg13_hv_pmos w 0.3 l 0.4 nf 1 guard 0 \
     topc 1 botc 0 viasrc 0 viadrn 0 doports 0]
-set pswd [magic::gencell_makecell sg13g2::sg13_hv_pmos w 0.3 l 0.4 nf 1 guard 0 \
-    topc 0 botc 1 viasrc 0 viadrn 0 viagate 0 doports 0]
 set c1 [magic::gencell_makecell sg13g2::cap_cmim w 29.76 l 29.76 nx 6 ny 5 doports 0]
 set c3 [magic::gencell_makecell sg13g2::cap_cmim w 11.5 l 11.5 doports 0]
 set cl [magic::gencell_makecell sg13g2::cap_cmim w 30 l 30 nx 1 ny 3 doports 0]
@@ -250,39 +248,50 @@ hwire m3 $ym1 40.94 43.8 0.3
 set c1bottom 133
 trunk 43.5 $ym1 [list 105 [expr {$c1bottom - 1.35}]]
 
-# fast-settle switches at the fb end of the row
-# Both sit in an arm of the row's well between the row and the c3 array, with the gates
-# contacted on the sides away from inn. Their drain and source strips carry no metal2, which
-# at these widths would fall under the metal2 minimum area. The gate of xswd has no via
-# either, because with one the generator widens its metal1 pad to 0.16 um from the strips.
-# Magic extracts xswd, whose drain and source are both inn, with the metal1 area and
-# perimeter of all of inn as its source junction, about 44 fF to the well that is not drawn.
+# c3 switch at the fb end of the row
+# It sits in an arm of the row's well between the row and the c3 array, with its gate contacted
+# on the side away from inn. Its drain and source strips carry no metal2, which at this width
+# would fall under the metal2 minimum area.
 set xsw -50.0
 set ysw 111.8
-set yswd 109.4
 rect nwell -52.0 108.0 -47.2 116.3
 place xsw $psw $xsw $ysw
-place xswd $pswd $xsw $yswd
 
-# inn from xswd and the right strip of xsw up to m5
-rect m1 [expr {$xsw - 0.52}] [expr {$yswd + 0.015}] [expr {$xsw - 0.26}] 110.25
-rect m1 [expr {$xsw + 0.26}] [expr {$yswd + 0.015}] [expr {$xsw + 0.52}] [expr {$ysw - 0.28}]
-rect m1 [expr {$xsw - 0.52}] 109.85 -48.25 110.25
+# inn from the right strip of xsw up to m5
+rect m1 [expr {$xsw + 0.26}] 109.85 [expr {$xsw + 0.52}] [expr {$ysw - 0.1}]
+rect m1 [expr {$xsw + 0.26}] 109.85 -48.25 110.25
 stack -48.5 110.05 {via1 via2 via3 via4}
 vwire m5 -48.5 104.5 110.35 1.0
 
 # fb from the left strip of xsw to the m4 landing of the chain
-rect m1 -51.55 [expr {$ysw - 0.15}] [expr {$xsw - 0.26}] [expr {$ysw + 0.15}]
+rect m1 -51.55 [expr {$ysw - 0.175}] [expr {$xsw - 0.26}] [expr {$ysw - 0.015}]
+rect m1 -51.55 [expr {$ysw - 0.2}] -50.9 [expr {$ysw + 0.2}]
 stack -51.3 $ysw {via1 via2 via3}
 vwire m4 -51.3 [expr {$ysw - 0.3}] [expr {$ym1 + 0.3}] 0.6
 hwire m4 $ym1 -51.6 -47.9 0.6
 
-# setn and setp leave to the left
-vwire m2 $xsw [expr {$ysw + 0.45}] 113.3 0.26
-hwire m2 113.15 -52.0 [expr {$xsw + 0.13}] 0.3
-rect m1 [expr {$xsw - 0.18}] 107.8 [expr {$xsw + 0.18}] [expr {$yswd - 0.195}]
-via via1 $xsw 108.05
-hwire m2 108.05 -52.0 [expr {$xsw + 0.15}] 0.3
+# setn leaves to the left, and setp, which no device here uses, keeps its pin below
+vwire m2 $xsw [expr {$ysw + 0.25}] 113.3 0.26
+hwire m2 113.15 -52.45 [expr {$xsw + 0.13}] 0.3
+hwire m2 108.05 -52.0 -50.8 0.3
+
+# setn and vcm up the left side to the input switch
+# Both run in the gap between the c3 array and the c1 array, then up the left edge, clear of
+# the c1 array by more than 3 um, so neither passes under a plate on inn.
+set ycorr 129.75
+vwire m2 -52.3 113.0 [expr {$ycorr + 0.15}] 0.3
+hwire m2 $ycorr -99.75 -52.15 0.3
+set xleft -99.6
+vwire m2 $xleft [expr {$ycorr - 0.15}] 299.15 0.3
+set yvcm 129.3
+rect m1 -46.3 111.75 -45.45 112.45
+via via1 -46.0 112.1
+vwire m2 -46.0 111.85 [expr {$yvcm + 0.25}] 0.3
+via via2 -46.0 $yvcm
+rect m3 -46.25 [expr {$yvcm - 0.25}] -45.75 [expr {$yvcm + 0.25}]
+hwire m3 $yvcm -100.45 -45.75 0.3
+set xvcm -100.3
+vwire m3 $xvcm [expr {$yvcm - 0.15}] 297.35 0.3
 
 # c3 with eight dummies
 set cx3 -75
@@ -352,6 +361,31 @@ foreach j {0 1 2 3 4 5} {
     vwire m6 [expr {-78.9 + 31.56 * $j}] [expr {$c1top - 0.5}] [expr {$c1top + 1.0}] 1.64
 }
 hwire m6 [expr {$c1top + 1.6}] -79.72 79.72 2.0
+
+# input switch from in to vcm, above the c1 array
+set xswi -85.0
+set yswi 297.2
+rect nwell -90.6 295.7 -83.0 298.7
+place xswi $psw $xswi $yswi
+rect hvnsd -89.0 296.7 -88.0 297.7
+rect hvnsc -88.8 296.95 -88.2 297.45
+rect m1 -88.85 296.85 -88.15 297.55
+rect m1 -88.5 [expr {$yswi - 0.175}] [expr {$xswi - 0.26}] [expr {$yswi - 0.015}]
+via via1 -88.5 297.2
+rect m2 -88.75 296.95 -88.25 297.45
+via via2 -88.5 297.2
+rect m3 -88.75 296.95 -88.25 297.45
+hwire m3 297.2 [expr {$xvcm - 0.15}] -88.5 0.3
+vwire m2 $xswi [expr {$yswi + 0.25}] 299.0 0.26
+hwire m2 299.0 [expr {$xleft - 0.15}] [expr {$xswi + 0.13}] 0.3
+
+# in from the right strip of xswi to the c1 top-plate bar
+rect m1 [expr {$xswi + 0.26}] [expr {$yswi - 0.175}] -84.0 [expr {$yswi - 0.015}]
+rect m1 -84.3 296.85 -81.7 297.5
+stack -82.0 297.2 {via1 via2 via3 via4}
+rect m5 -82.5 296.6 -78.1 297.8
+via via5 -78.9 297.2 0.9
+vwire m6 -78.9 [expr {$c1top + 1.6}] 298.1 1.64
 
 # load plates
 set cxl 66
