@@ -74,6 +74,9 @@ unit n_2x045 sg13_hv_nmos [dict merge $mos {w 2 l 0.45}]
 rect m1 -0.085 -1.3 0.085 1.3
 unit n_1x045 sg13_hv_nmos [dict merge $mos {w 1 l 0.45}]
 rect m1 -0.085 -0.8 0.085 0.8
+# copy of the channel switch, drawn as in rf_amp
+unit p_03x04 sg13_hv_pmos {w 0.3 l 0.4 nf 1 guard 0 topc 1 botc 0 viasrc 0 viadrn 0}
+unit cap_t cap_cmim {w 4 l 4}
 unit r_1x345 rhigh {w 1 l 34.5 bar 0 guard 0}
 unit r_05x25 rhigh {w 0.5 l 25 bar 0 guard 0}
 unit cmim cap_cmim {w 25.8 l 25.8}
@@ -87,7 +90,8 @@ set pin(inv,VDD) {2.1 3.78}
 load rf_bias
 
 # nets that run vertically on metal4 at the right-hand side
-set spines {VSS N VDDA VDDD VCM IR SETTLE VBP VBN VBNC VBPC AD1 AD2 LA LB VG S2 SA CZ SETN SETP}
+# The settle logic keeps to its own end, with VDDD and VSS between it and the bias lines.
+set spines {SETP SETN LB LA SETTLE W Z Y T VDDD VSS N VDDA VCM IR VBP VBN VBNC VBPC AD1 AD2 VG S2 SA CZ}
 
 # every item places one unit; its pins either drop onto the row's own ring bar or onto a
 # channel track below the row
@@ -221,7 +225,7 @@ proc stack {net y from} {
 
 # floorplan: capacitors, the two PMOS rows, the two NMOS rows, then the resistors
 set xleft 0
-set xspine 152
+set xspine 205
 
 # capacitors, top plates on SA, bottom plates on CZ
 set cy 14
@@ -243,6 +247,22 @@ rect m5 [expr {[spine_x SA] - 1.0}] [expr {$cy + 13.8}] [expr {[spine_x SA] + 1.
 via via4 [spine_x SA] [expr {$cy + 14.2}]
 lappend spine_y(SA) [expr {$cy + 14.2}]
 
+# hold capacitor on T, bottom plate on VSS
+set cxt 62
+set cyt 20
+box values $cxt $cyt $cxt $cyt
+getcell rf_bias_cap_t child 0 0
+identify xct
+rect m5 [expr {$cxt + 2.0}] [expr {$cyt - 2.0}] [expr {[spine_x VSS] + 0.5}] [expr {$cyt - 1.0}]
+via via4 [spine_x VSS] [expr {$cyt - 1.5}]
+lappend spine_y(VSS) [expr {$cyt - 1.5}]
+set ytt [expr {$cyt + 0.8}]
+rect m6 [expr {$cxt - 1.5}] [expr {$cyt - 0.8}] [expr {[spine_x T] + 1.0}] [expr {$cyt + 1.5}]
+via via5 [spine_x T] $ytt 0.4
+rect m5 [expr {[spine_x T] - 0.6}] [expr {$ytt - 0.6}] [expr {[spine_x T] + 0.6}] [expr {$ytt + 0.6}]
+via via4 [spine_x T] $ytt
+lappend spine_y(T) $ytt
+
 set y -2
 set y [row {
     {xmb3 p_4x2 {D VBP G VBP S VDDA}}
@@ -255,21 +275,32 @@ set y [row {
     {xma6b p_12x8 {D SA G AD2 S VDDA}}
     {xmp5 p_03x6 {D LA G LB S VDDA}}
     {xmp6 p_03x6 {D LB G LA S VDDA}}
-    {xmp7 p_2x04 {D SETN S VDDA}}
     {xmp8 p_2x04 {D SETP S VDDA}}
+    {xmzp p_03x6 {D Z G Y S VDDA}}
+    {xmwp p_2x04 {D W S VDDA}}
+    {xmpi p_03x6 {D SETN G Z S T}}
+    {xmpc p_03x6 {D PU G VBP S VDDA}}
+    {xmpu p_03x6 {D SETN G W S PU}}
+    {xmcl p_4x2 {D VCM G VCM S SETN}}
 } VDDA $y]
-gate_up xmp7 p_2x04 LB -1.4
-gate_up xmp8 p_2x04 SETN -0.6
+gate_up xmp8 p_2x04 LA -1.4
+gate_up xmwp p_2x04 Z -0.6
 
-# M2, twenty units between two dummies in one well, with the well tap on VCM below them.
+# M2, twenty units between two dummies in one well, with the well tap on VCM below them, then
+# the ten timer units and a third dummy in the same well, and the switch copy XMSE.
 # The unit has gate contacts at both ends, too close for a drop past them, so sources join on
-# a metal3 line through the row and drains join their gates and a second line above it.
+# a metal3 line through the row and drains join their gates and a second line above it. The
+# timer units take their sources down to the tap and their drains to the T line below.
 set yc [expr {$y - 2.5 - 1.12}]
 set x0 38
 set names {xm2_dummy1}
 foreach unit {a b c d e f g h i j k l m n o p q r s t} {lappend names xm2$unit}
 lappend names xm2_dummy2
+foreach unit {1 2 3 4 5 6 7 8 9 10} {lappend names xmt$unit}
+lappend names xm2_dummy3
 set ytap [expr {$yc - 1.6}]
+set yt [expr {$yc - 0.51}]
+set yy [expr {$yc - 1.02}]
 foreach inst $names {
     set xc [expr {$x0 + 1.96 + 3.92 * [lsearch $names $inst]}]
     box values [g $xc] [g $yc] [g $xc] [g $yc]
@@ -279,6 +310,13 @@ foreach inst $names {
         rect m2 [expr {$xc - 1.29}] [expr {$yc - 0.865}] [expr {$xc + 1.29}] [expr {$yc - 0.47}]
         strap $xc [expr {$yc - 0.62}] [expr {$ytap - 0.15}]
         via via1 $xc $ytap
+    } elseif {[string match xmt* $inst]} {
+        via via2 $xc [expr {$yc + 0.72}]
+        rect m2 [expr {$xc + 1.15}] [expr {$ytap - 0.15}] [expr {$xc + 1.35}] [expr {$yc - 0.3}]
+        via via1 [expr {$xc + 1.25}] $ytap
+        rect m2 [expr {$xc - 1.35}] [expr {$yt - 0.15}] [expr {$xc - 1.15}] [expr {$yc - 0.3}]
+        via via2 [expr {$xc - 1.25}] $yt
+        if {$inst eq "xmt1"} {set xt1 [expr {$xc - 1.25}]}
     } else {
         rect m2 [expr {$xc - 1.29}] [expr {$yc + 0.3}] [expr {$xc - 0.5}] [expr {$yc + 0.865}]
         via via2 $xc [expr {$yc + 0.72}]
@@ -286,15 +324,35 @@ foreach inst $names {
     }
 }
 set xend [expr {$x0 + 3.92 * [llength $names]}]
-rect nwell $x0 [expr {$ytap - 0.77}] $xend [expr {$yc - 1.12}]
-rect hvnsd [expr {$x0 + 0.7}] [expr {$ytap - 0.15}] [expr {$xend - 0.7}] [expr {$ytap + 0.15}]
-rect hvnsc [expr {$x0 + 0.77}] [expr {$ytap - 0.08}] [expr {$xend - 0.77}] [expr {$ytap + 0.08}]
+
+# switch copy, gate on T, source on the tap, drain on the Y line
+set xse [expr {$xend + 2.5}]
+box values [g $xse] [g $yc] [g $xse] [g $yc]
+getcell rf_bias_p_03x04 child 0 0
+identify xmse
+rect m2 [expr {$xse - 0.13}] [expr {$yt - 0.15}] [expr {$xse + 0.13}] [expr {$yc + 0.3}]
+via via2 $xse $yt
+rect m1 [expr {$xse + 0.26}] [expr {$ytap - 0.1}] [expr {$xse + 0.52}] [expr {$yc - 0.015}]
+rect m1 [expr {$xse - 0.95}] [expr {$yc - 1.25}] [expr {$xse - 0.26}] [expr {$yc - 0.015}]
+via via1 [expr {$xse - 0.7}] $yy
+via via2 [expr {$xse - 0.7}] $yy
+rect m2 [expr {$xse - 0.95}] [expr {$yy - 0.25}] [expr {$xse - 0.45}] [expr {$yy + 0.25}]
+set xend2 [expr {$xse + 2.0}]
+rect nwell [expr {$xend - 0.5}] [expr {$yc - 1.2}] $xend2 [expr {$yc + 1.12}]
+
+rect nwell $x0 [expr {$ytap - 0.77}] $xend2 [expr {$yc - 1.12}]
+rect hvnsd [expr {$x0 + 0.7}] [expr {$ytap - 0.15}] [expr {$xend2 - 0.7}] [expr {$ytap + 0.15}]
+rect hvnsc [expr {$x0 + 0.77}] [expr {$ytap - 0.08}] [expr {$xend2 - 0.77}] [expr {$ytap + 0.08}]
 rect m1 [expr {$x0 + 0.7}] [expr {$ytap - 0.15}] [expr {[spine_x VCM] + 0.2}] [expr {$ytap + 0.15}]
 stack VCM $ytap 1
 rect m3 [expr {$x0 + 3.92 + 1.96 + 1.04}] [expr {$yc - 0.15}] [expr {[spine_x S2] + 0.15}] [expr {$yc + 0.15}]
 stack S2 $yc 3
 rect m3 [expr {$x0 + 3.92 + 1.96 - 0.15}] [expr {$yc + 0.57}] [expr {[spine_x VG] + 0.15}] [expr {$yc + 0.87}]
 stack VG [expr {$yc + 0.72}] 3
+rect m3 [expr {$xt1 - 0.15}] [expr {$yt - 0.15}] [expr {[spine_x T] + 0.15}] [expr {$yt + 0.15}]
+stack T $yt 3
+rect m3 [expr {$xse - 0.85}] [expr {$yy - 0.15}] [expr {[spine_x Y] + 0.15}] [expr {$yy + 0.15}]
+stack Y $yy 3
 set y [expr {$ytap - 0.77}]
 
 set y [row {
@@ -308,17 +366,27 @@ set y [row {
     {xmb6 n_2x2 {D VBPC G VBN S VSS}}
 } VSS [expr {$y - 2.5}]]
 
+# settle logic in a row of its own
 set y [row {
     {xinv inv {A SETTLE Y SETTLEB VDD VDDD} 2}
     {xmn5 n_2x045 {D LA G SETTLE S VSS} 4}
     {xmn6 n_2x045 {D LB G SETTLEB S VSS}}
-    {xmn7 n_1x045 {D SETN G LB S VSS}}
-    {xmn8 n_1x045 {D SETP G SETN S VSS}}
+    {xmn8 n_1x045 {D SETP G LA S VSS}}
+    {xmn9 n_2x2 {D SETN G LB S VSS}}
+    {xmn7 n_2x2 {D T G LB S VSS}}
+    {xmwn n_1x045 {D W G Z S VSS}}
+    {xmzn n_1x40 {D Z G Y S VSS}}
+    {xmsk n_1x40 {D Y G VBN S VSS}}
+} VSS [expr {$y - 1.0}]]
+
+set y [row {
     {xmb5 n_1x40 {D VBNC G VBNC S VSS}}
     {xma3 n_4x2 {D ATAIL G VBN S VSS}}
     {xma7 n_4x2 {D SA G VBN S VSS}}
     {xma1 n_4x20 {D AD1 G N S ATAIL}}
     {xma2 n_4x20 {D AD2 G VCM S ATAIL}}
+    {xms1 n_1x40 {D SD G VBN S VSS}}
+    {xms2 n_1x40 {D VG G LB S SD}}
 } VSS [expr {$y - 1.0}]]
 
 set y [row {
