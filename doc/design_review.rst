@@ -257,6 +257,58 @@ Findings raised against the drawn and extracted core. Figures marked extracted c
        overlap to FOLDB, which follows VDDA (-50.8 dB on the schematic). Noise rose from
        4.39 to 4.96 uV (tt), because the pair's slope factor grows with no source-to-body
        bias.
+   * - D3
+     - M1 carries at most IF0 out of INN, so an upward electrode drift above IF0/C1 leaves no
+       operating point, and a smaller one already cuts M1's conductance and the corner. No
+       bench ramped the electrode.
+     - moderate
+     - Stated, not mended. The design bench drift injects a steady current into INN in each
+       direction and fits M1's law to OUT - INN; the datasheet gives the drifts at every
+       corner. A restoration that works both ways is not built: M1 is one-sided because its
+       well and gate are fixed against VCM, so a second path for downward OUT would need a
+       pseudo-resistor of its own with its gate referred to OUT and its own replica in the
+       bias loop, which adds its noise and its junctions to the tera-ohm node and a second
+       IF0 to the corner's spread.
+     - drift (design bench), at tt, ss_cold and ff_hot
+     - stated: the corner leaves 0.1 Hz at an upward drift of 0.20, 0.048 and 0.44 mV/s and
+       the channel saturates at 0.29, 0.12 and 0.52 mV/s (tt, ss_cold, ff_hot, extracted);
+       downward, the corner passes 1 Hz at 0.54, 0.60 and 0.33 mV/s.
+   * - P2
+     - Ground coupling and crosstalk depend on where the tissue is held. Behind a 1.5 nF
+       reference electrode the input pairs' and the shield's capacitance on VCM divide VSS
+       onto every input, and every channel's signal current returns through the reference.
+     - serious
+     - VCM is driven by a stiff source, the system's reference buffer, and the tissue sits on
+       VCM through the reference electrode. The on-chip rows hold the tissue at VCM. The
+       datasheet gives the capacitance that VCM's driver carries and the reference impedance
+       that a crosstalk figure needs.
+     - ground_coupling (VCM stiff, tissue on VCM); vcm_load_pf of the same bench
+     - handled: VCM carries about 1.37 pF a channel and 0.11 pF for the bias loop at tt
+       (ground_coupling, extracted), 5.6 pF for four channels and 22 pF for sixteen, most
+       of it the junction of the n-well under C1. The reference electrode's share of
+       crosstalk is stated in the datasheet from the plan's estimate.
+
+High-pass corner's spread
+-------------------------
+
+The stretch row hp_spread_stretch asks for a corner within a ratio of 3, and the sign-off
+corners give 3.85. The table in High-pass corner terms splits the spread into its terms. The
+rhigh sheet corner moves R*IR/VT by -0.47 and +0.47 (a ratio of 2.5 on its own), cap_cmim's
+corner moves the corner by -0.10 and +0.11 through C3, temperature moves it through rhigh's
+coefficient in the exponent (-0.17 at 0 C), and the MOS corner and the supply move it by less
+than 0.02, because the loop cancels the threshold. The rest at 50 C (up to -0.27 at ss_cold)
+is the corner's departure from the loop's law, which leakage into INN causes.
+
+With IR from the bench, R*IR/VT follows R's sheet and temperature coefficient, and over the
+sign-off corners it alone spans a ratio of 3.26, above the stretch row's 3. Within the
+specification's circuit that floor cannot be moved: the centre of the corner fixes the exponent
+near 1.87 once I1 (30 pA), C3 (200 fF), the ratio of 400 and rhigh are set, and the floor is
+exp(1.87 (R_wcs,0C - R_bcs,50C)/R_tt). No attempt at the stretch row was therefore made in this
+circuit. A PTAT current made on chip from the same rhigh would take the sheet corner out of the
+exponent, which is the on-chip reference of the plan's later work.
+
+.. include:: hp_terms.rst
+   :start-line: 3
 
 Extracted wiring against the estimates
 --------------------------------------
