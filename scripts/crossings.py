@@ -32,7 +32,9 @@ FIGURES = {
     "buf_step": ["settle_fall_us", "settle_rise_us"],
     "follow_dc": ["bbm_gap_ns", "sink_margin_mv", "source_margin_mv"],
     "seq_spice": ["seq_errors", "sel_delay_ns"],
-    "chan_start": ["delta_mv", "release_step_mv"],
+    "chan_start": ["delta_mv", "hold_ms", "inner_charge_mv", "in_end_uv"],
+    "overload_settle": ["delta_mv", "up_mv", "down_mv"],
+    "ground_coupling": ["coupling_db", "vcm_load_pf"],
     "frontend_tran": ["settle_mv", "slots_ok", "min_step_v"],
 }
 
