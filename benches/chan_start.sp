@@ -3,7 +3,7 @@ chan_start: channel started from zero supplies with SETTLE held high, then relea
 .param tlogic = 110u
 .param tanalog = 1.01m
 .param trelease = 20m
-.param tstop = 0.36
+.param tstop = 0.42
 .param window = 0.2
 .csparam tanalog = {tanalog}
 .csparam trelease = {trelease}
@@ -145,8 +145,8 @@ echo "hold_ms = $&hold_ms"
 * chain and electrode when the switches open
 meas tran inner_sum find inner at=$&topen
 meas tran in_open find v(in) at=$&topen
-let inner_charge_fc = 1e15*cnode*inner_sum
-let inner_charge_mv = 1000*cnode*inner_sum/200f
+let inner_charge_fc = 1e15*ac1.cnode*inner_sum
+let inner_charge_mv = 1000*ac1.cnode*inner_sum/200f
 let in_open_uv = 1e6*in_open
 echo "inner_charge_fc = $&inner_charge_fc"
 echo "inner_charge_mv = $&inner_charge_mv"

@@ -71,14 +71,14 @@ XM2S VG VG S2 VCM sg13_hv_pmos w=1u l=2u
 XM2T VG VG S2 VCM sg13_hv_pmos w=1u l=2u
 
 * fast settle
-* While SETTLE is high, SETN holds the switches in every channel closed and a 12 nA sink pulls VG
-* down by about 0.25 V, so every M1 unit conducts several hundred times harder and the chains
-* refill within milliseconds. When SETTLE falls the sink lets go first. SETN is then charged
-* from VCM by ten M1 units, so the switches stay closed for a time that scales with the chains'
-* own time constant while VG returns and the chains settle at its final value. As SETN nears
-* VCM the switches cut off slowly, and once XMSE, a copy of the switch, drops below the 10 nA of
-* XMSK, SETN is taken to VDDA and the units are cut off from it. While VG returns the units
-* conduct harder and T jumps by about a fifth of its swing, which XCT keeps small.
+* While SETTLE is high a 12 nA sink pulls VG down by about 0.25 V, so every M1 unit conducts
+* several hundred times harder and the chains refill within milliseconds, and T is held at VSS.
+* SETN follows T one PMOS source-gate voltage higher, so the switches in every channel are on.
+* When SETTLE falls the sink lets go first. Ten M1 units then charge T from VCM, so the switches
+* stay closed for a time that scales with the chains' own time constant while VG returns and the
+* chains settle at its final value, and SETN rises at T's own slow rate through the switches'
+* cut-off. The channel charge of the switches therefore returns through them while they still
+* conduct. SETN ends near VCM plus the follower's source-gate voltage, or at VDDA.
 XINV SETTLEB SETTLE VDDD VSS sg13g2_inv_1 $ smallest kit inverter, drives one pull-down
 XMN5 LA SETTLE VSS VSS sg13_hv_nmos w=2u l=0.45u $ pulls down against the weak latch at 1.08 V
 XMN6 LB SETTLEB VSS VSS sg13_hv_nmos w=2u l=0.45u $ pulls down against the weak latch at 1.08 V
@@ -89,7 +89,7 @@ XMP6 LB LA VDDA VDDA sg13_hv_pmos w=0.3u l=6u $ weak so the pull-downs win at ss
 XMS1 SD VBN VSS VSS sg13_hv_nmos w=1u l=40u $ 1/40 of a VBN unit, about 12 nA
 XMS2 VG LB SD VSS sg13_hv_nmos w=1u l=40u $ long switch, off-state leakage far below I1
 
-* hold timer, ten M1 units into T and SETN
+* hold timer, ten M1 units into T
 XMT1 T VG VCM VCM sg13_hv_pmos w=1u l=2u $ M1 unit, one of 10
 XMT2 T VG VCM VCM sg13_hv_pmos w=1u l=2u
 XMT3 T VG VCM VCM sg13_hv_pmos w=1u l=2u
@@ -100,21 +100,12 @@ XMT7 T VG VCM VCM sg13_hv_pmos w=1u l=2u
 XMT8 T VG VCM VCM sg13_hv_pmos w=1u l=2u
 XMT9 T VG VCM VCM sg13_hv_pmos w=1u l=2u
 XMT10 T VG VCM VCM sg13_hv_pmos w=1u l=2u
-XCT T VSS cap_cmim w=4u l=4u $ 24 fF, with the wiring it sets the hold
+XCT T VSS cap_cmim w=6u l=6u $ 54 fF, so the units' surge while VG returns lifts T by a fraction of its swing
 XMN7 T LB VSS VSS sg13_hv_nmos w=2u l=2u $ long, so its off-state leakage stays far below the units' current
-XMN9 SETN LB VSS VSS sg13_hv_nmos w=2u l=2u $ wins against XMPU
-XMPI SETN Z T VDDA sg13_hv_pmos w=0.3u l=6u $ narrow, its drain junction leaks little into SETN
 
-* cut-off sense and release of SETN to VDDA
-XMSE Y T VCM VCM sg13_hv_pmos w=0.3u l=0.4u $ copy of the channel switch, on T so that SETN's rise does not feed back
-XMSK Y VBN VSS VSS sg13_hv_nmos w=1u l=40u $ 1/40 of a VBN unit, about 12 nA
-XMZN Z Y VSS VSS sg13_hv_nmos w=1u l=40u $ long, its gate slows Y, which the transient otherwise failed to follow
-XMZP Z Y VDDA VDDA sg13_hv_pmos w=0.3u l=6u $ weak, about 0.3 uA while Y is at VCM
-XMWN W Z VSS VSS sg13_hv_nmos w=1u l=0.45u
-XMWP W Z VDDA VDDA sg13_hv_pmos w=2u l=0.4u
-XMPC PU VBP VDDA VDDA sg13_hv_pmos w=0.3u l=6u $ 1/40 of a VBP unit, about 12 nA, so SETN rises over microseconds
-XMPU SETN W PU VDDA sg13_hv_pmos w=0.3u l=6u $ narrow, a 4 um device leaked 25 pA into SETN at ff and 50 C
-XMCL VCM VCM SETN VDDA sg13_hv_pmos w=4u l=2u $ holds SETN near VCM plus a threshold, which shortens the swing past cut-off at 3.3 and 3.6 V
+* setn, a follower of T
+XMPF VSS T SETN VDDA sg13_hv_pmos w=0.3u l=6u $ drives the switch gates of every channel, whose load would slow the timer
+XMPC SETN VBP VDDA VDDA sg13_hv_pmos w=0.3u l=6u $ 1/40 of a VBP unit, about 12 nA
 
 * setp, high while SETTLE is held
 XMN8 SETP LA VSS VSS sg13_hv_nmos w=1u l=0.45u

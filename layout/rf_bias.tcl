@@ -74,9 +74,7 @@ unit n_2x045 sg13_hv_nmos [dict merge $mos {w 2 l 0.45}]
 rect m1 -0.085 -1.3 0.085 1.3
 unit n_1x045 sg13_hv_nmos [dict merge $mos {w 1 l 0.45}]
 rect m1 -0.085 -0.8 0.085 0.8
-# copy of the channel switch, drawn as in rf_amp
-unit p_03x04 sg13_hv_pmos {w 0.3 l 0.4 nf 1 guard 0 topc 1 botc 0 viasrc 0 viadrn 0}
-unit cap_t cap_cmim {w 4 l 4}
+unit cap_t cap_cmim {w 6 l 6}
 unit r_1x345 rhigh {w 1 l 34.5 bar 0 guard 0}
 unit r_05x25 rhigh {w 0.5 l 25 bar 0 guard 0}
 unit cmim cap_cmim {w 25.8 l 25.8}
@@ -91,7 +89,7 @@ load rf_bias
 
 # nets that run vertically on metal4 at the right-hand side
 # The settle logic keeps to its own end, with VDDD and VSS between it and the bias lines.
-set spines {SETP SETN LB LA SETTLE W Z Y T VDDD VSS N VDDA VCM IR VBP VBN VBNC VBPC AD1 AD2 VG S2 SA CZ}
+set spines {SETP SETN LB LA SETTLE T VDDD VSS N VDDA VCM IR VBP VBN VBNC VBPC AD1 AD2 VG S2 SA CZ}
 
 # every item places one unit; its pins either drop onto the row's own ring bar or onto a
 # channel track below the row
@@ -276,18 +274,13 @@ set y [row {
     {xmp5 p_03x6 {D LA G LB S VDDA}}
     {xmp6 p_03x6 {D LB G LA S VDDA}}
     {xmp8 p_2x04 {D SETP S VDDA}}
-    {xmzp p_03x6 {D Z G Y S VDDA}}
-    {xmwp p_2x04 {D W S VDDA}}
-    {xmpi p_03x6 {D SETN G Z S T}}
-    {xmpc p_03x6 {D PU G VBP S VDDA}}
-    {xmpu p_03x6 {D SETN G W S PU}}
-    {xmcl p_4x2 {D VCM G VCM S SETN}}
+    {xmpf p_03x6 {D VSS G T S SETN}}
+    {xmpc p_03x6 {D SETN G VBP S VDDA}}
 } VDDA $y]
 gate_up xmp8 p_2x04 LA -1.4
-gate_up xmwp p_2x04 Z -0.6
 
 # M2, twenty units between two dummies in one well, with the well tap on VCM below them, then
-# the ten timer units and a third dummy in the same well, and the switch copy XMSE.
+# the ten timer units and a third dummy in the same well.
 # The unit has gate contacts at both ends, too close for a drop past them, so sources join on
 # a metal3 line through the row and drains join their gates and a second line above it. The
 # timer units take their sources down to the tap and their drains to the T line below.
@@ -300,7 +293,6 @@ foreach unit {1 2 3 4 5 6 7 8 9 10} {lappend names xmt$unit}
 lappend names xm2_dummy3
 set ytap [expr {$yc - 1.6}]
 set yt [expr {$yc - 0.51}]
-set yy [expr {$yc - 1.02}]
 foreach inst $names {
     set xc [expr {$x0 + 1.96 + 3.92 * [lsearch $names $inst]}]
     box values [g $xc] [g $yc] [g $xc] [g $yc]
@@ -325,21 +317,7 @@ foreach inst $names {
 }
 set xend [expr {$x0 + 3.92 * [llength $names]}]
 
-# switch copy, gate on T, source on the tap, drain on the Y line
-set xse [expr {$xend + 2.5}]
-box values [g $xse] [g $yc] [g $xse] [g $yc]
-getcell rf_bias_p_03x04 child 0 0
-identify xmse
-rect m2 [expr {$xse - 0.13}] [expr {$yt - 0.15}] [expr {$xse + 0.13}] [expr {$yc + 0.3}]
-via via2 $xse $yt
-rect m1 [expr {$xse + 0.26}] [expr {$ytap - 0.1}] [expr {$xse + 0.52}] [expr {$yc - 0.015}]
-rect m1 [expr {$xse - 0.95}] [expr {$yc - 1.25}] [expr {$xse - 0.26}] [expr {$yc - 0.015}]
-via via1 [expr {$xse - 0.7}] $yy
-via via2 [expr {$xse - 0.7}] $yy
-rect m2 [expr {$xse - 0.95}] [expr {$yy - 0.25}] [expr {$xse - 0.45}] [expr {$yy + 0.25}]
-set xend2 [expr {$xse + 2.0}]
-rect nwell [expr {$xend - 0.5}] [expr {$yc - 1.2}] $xend2 [expr {$yc + 1.12}]
-
+set xend2 $xend
 rect nwell $x0 [expr {$ytap - 0.77}] $xend2 [expr {$yc - 1.12}]
 rect hvnsd [expr {$x0 + 0.7}] [expr {$ytap - 0.15}] [expr {$xend2 - 0.7}] [expr {$ytap + 0.15}]
 rect hvnsc [expr {$x0 + 0.77}] [expr {$ytap - 0.08}] [expr {$xend2 - 0.77}] [expr {$ytap + 0.08}]
@@ -351,8 +329,6 @@ rect m3 [expr {$x0 + 3.92 + 1.96 - 0.15}] [expr {$yc + 0.57}] [expr {[spine_x VG
 stack VG [expr {$yc + 0.72}] 3
 rect m3 [expr {$xt1 - 0.15}] [expr {$yt - 0.15}] [expr {[spine_x T] + 0.15}] [expr {$yt + 0.15}]
 stack T $yt 3
-rect m3 [expr {$xse - 0.85}] [expr {$yy - 0.15}] [expr {[spine_x Y] + 0.15}] [expr {$yy + 0.15}]
-stack Y $yy 3
 set y [expr {$ytap - 0.77}]
 
 set y [row {
@@ -372,11 +348,7 @@ set y [row {
     {xmn5 n_2x045 {D LA G SETTLE S VSS} 4}
     {xmn6 n_2x045 {D LB G SETTLEB S VSS}}
     {xmn8 n_1x045 {D SETP G LA S VSS}}
-    {xmn9 n_2x2 {D SETN G LB S VSS}}
     {xmn7 n_2x2 {D T G LB S VSS}}
-    {xmwn n_1x045 {D W G Z S VSS}}
-    {xmzn n_1x40 {D Z G Y S VSS}}
-    {xmsk n_1x40 {D Y G VBN S VSS}}
 } VSS [expr {$y - 1.0}]]
 
 set y [row {
