@@ -276,22 +276,34 @@ hwire m2 113.15 -52.45 [expr {$xsw + 0.13}] 0.3
 hwire m2 108.05 -52.0 -50.8 0.3
 
 # setn and vcm up the left side to the input switch
-# Both run in the gap between the c3 array and the c1 array, then up the left edge, clear of
-# the c1 array by more than 3 um, so neither passes under a plate on inn.
-set ycorr 129.75
+# setn runs under the top row of the c3 array, whose dummy plates on vdda shield it, then up the
+# left edge under a metal4 strip of vcm, with a metal2 line of vcm between it and the c1
+# array, which is more than 3 um away. A first
+# route in the gap under the c1 array's inn bar gave setn 0.7 fF to inn, which put about 3 mV
+# on the release.
+set ycorr 123.0
 vwire m2 -52.3 113.0 [expr {$ycorr + 0.15}] 0.3
-hwire m2 $ycorr -99.75 -52.15 0.3
-set xleft -99.6
+set xleft -104.0
+hwire m2 $ycorr [expr {$xleft - 0.15}] -52.15 0.3
 vwire m2 $xleft [expr {$ycorr - 0.15}] 299.15 0.3
-set yvcm 129.3
+set yvcm 124.5
 rect m1 -46.3 111.75 -45.45 112.45
 via via1 -46.0 112.1
 vwire m2 -46.0 111.85 [expr {$yvcm + 0.25}] 0.3
-via via2 -46.0 $yvcm
 rect m3 -46.25 [expr {$yvcm - 0.25}] -45.75 [expr {$yvcm + 0.25}]
-hwire m3 $yvcm -100.45 -45.75 0.3
-set xvcm -100.3
-vwire m3 $xvcm [expr {$yvcm - 0.15}] 297.35 0.3
+via via2 -46.0 $yvcm
+via via3 -46.0 $yvcm
+hwire m4 $yvcm -105.5 -45.7 1.0
+rect m4 -105.5 121.5 -97.0 125.0
+rect m4 -105.5 121.5 -101.5 297.5
+vwire m2 -102.4 124.0 296.8 0.4
+foreach y {124.3 296.5} {
+    via via2 -102.4 $y
+    rect m3 -102.65 [expr {$y - 0.25}] -102.15 [expr {$y + 0.25}]
+    via via3 -102.4 $y
+}
+via via3 -101.8 297.2
+rect m3 -102.05 296.95 -101.55 297.45
 
 # c3 with eight dummies
 set cx3 -75
@@ -375,7 +387,7 @@ via via1 -88.5 297.2
 rect m2 -88.75 296.95 -88.25 297.45
 via via2 -88.5 297.2
 rect m3 -88.75 296.95 -88.25 297.45
-hwire m3 297.2 [expr {$xvcm - 0.15}] -88.5 0.3
+hwire m3 297.2 -101.95 -88.5 0.3
 vwire m2 $xswi [expr {$yswi + 0.25}] 299.0 0.26
 hwire m2 299.0 [expr {$xleft - 0.15}] [expr {$xswi + 0.13}] 0.3
 

@@ -245,8 +245,8 @@ rect m5 [expr {[spine_x SA] - 1.0}] [expr {$cy + 13.8}] [expr {[spine_x SA] + 1.
 via via4 [spine_x SA] [expr {$cy + 14.2}]
 lappend spine_y(SA) [expr {$cy + 14.2}]
 
-# hold capacitor on T, bottom plate on VSS
-set cxt 62
+# hold capacitor on T beside the spines, bottom plate on VSS
+set cxt 200
 set cyt 20
 box values $cxt $cyt $cxt $cyt
 getcell rf_bias_cap_t child 0 0
@@ -292,7 +292,7 @@ lappend names xm2_dummy2
 foreach unit {1 2 3 4 5 6 7 8 9 10} {lappend names xmt$unit}
 lappend names xm2_dummy3
 set ytap [expr {$yc - 1.6}]
-set yt [expr {$yc - 0.51}]
+set yt [expr {$yc - 1.02}]
 foreach inst $names {
     set xc [expr {$x0 + 1.96 + 3.92 * [lsearch $names $inst]}]
     box values [g $xc] [g $yc] [g $xc] [g $yc]
@@ -342,14 +342,16 @@ set y [row {
     {xmb6 n_2x2 {D VBPC G VBN S VSS}}
 } VSS [expr {$y - 2.5}]]
 
-# settle logic in a row of its own
+# settle logic in a row of its own, placed next to the spines so that its tracks are short
+set xleft 150
 set y [row {
+    {xmn7 n_2x2 {D T G LB S VSS}}
     {xinv inv {A SETTLE Y SETTLEB VDD VDDD} 2}
     {xmn5 n_2x045 {D LA G SETTLE S VSS} 4}
     {xmn6 n_2x045 {D LB G SETTLEB S VSS}}
     {xmn8 n_1x045 {D SETP G LA S VSS}}
-    {xmn7 n_2x2 {D T G LB S VSS}}
 } VSS [expr {$y - 1.0}]]
+set xleft 0
 
 set y [row {
     {xmb5 n_1x40 {D VBNC G VBNC S VSS}}
