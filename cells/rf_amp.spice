@@ -89,13 +89,13 @@ XM1_19 M1_18 VG M1_19 VCM sg13_hv_pmos w=1u l=2u
 XM1_20 M1_19 VG INN VCM sg13_hv_pmos w=1u l=2u
 
 * fast settle
-* SETN low closes XSW across C3 and XSWI from IN to VCM. rf_bias raises SETN slowly through
-* the switches' cut-off, so their channel charge returns through the still conducting switch,
-* and only the overlap charge of the rest of the swing reaches INN. No device has both
-* terminals on INN. Both sit in M1's well on VCM, so their junctions on INN and IN carry no bias.
-* SETP is not used in the channel.
+* SETN low closes XSW across C3. rf_bias raises SETN slowly through the switch's cut-off, so its
+* channel charge returns through the still conducting switch, and only the overlap charge of
+* the rest of the swing reaches INN. No device has both terminals on INN. SETP low closes XSWI
+* from IN to VCM during the first settle after power-up only, which sets the electrode's charge
+* whatever IN's parasitics. Both sit in M1's well on VCM, so their junctions carry no bias.
 XSW FB SETN INN VCM sg13_hv_pmos w=0.3u l=0.4u $ narrow, its overlap charge sets the release step; at 0.15 um the generator breaks M1.b
-XSWI IN SETN VCM VCM sg13_hv_pmos w=0.3u l=0.4u $ sets the electrode's charge, so IN ends at VCM whatever its parasitics
+XSWI IN SETP VCM VCM sg13_hv_pmos w=0.3u l=0.4u $ its charge lands on the electrode's 1.5 nF
 
 * load
 XCL1 OUT VSS cap_cmim w=30u l=30u $ three 1.35 pF plates, 4.06 pF, put the low-pass corner near 10 kHz

@@ -107,8 +107,18 @@ XMN7 T LB VSS VSS sg13_hv_nmos w=2u l=2u $ long, so its off-state leakage stays 
 XMPF VSS T SETN VDDA sg13_hv_pmos w=0.3u l=6u $ drives the switch gates of every channel, whose load would slow the timer
 XMPC SETN VBP VDDA VDDA sg13_hv_pmos w=0.3u l=6u $ 1/40 of a VBP unit, about 12 nA
 
-* setp, high while SETTLE is held
-XMN8 SETP LA VSS VSS sg13_hv_nmos w=1u l=0.45u
-XMP8 SETP LA VDDA VDDA sg13_hv_pmos w=2u l=0.4u
+* setp, low from power-up until SETTLE first falls
+* F comes up high with VDDA through XCF, and LA resets it once SETTLE is low. XSWI in each channel
+* then sets the electrode's charge at power-up only. After an overload with the tissue still
+* offset it would charge the electrode's 1.5 nF to the whole offset, which its 1 Gohm returns
+* to IN over seconds.
+XCF F VDDA cap_cmim w=3u l=3u $ about 14 fF, several times the latch's own node capacitance
+XMF1 F FB VDDA VDDA sg13_hv_pmos w=0.3u l=6u $ weak latch, XMFR wins
+XMF2 FB F VDDA VDDA sg13_hv_pmos w=0.3u l=6u
+XMF3 F FB VSS VSS sg13_hv_nmos w=1u l=0.45u
+XMF4 FB F VSS VSS sg13_hv_nmos w=1u l=0.45u
+XMFR F LA VSS VSS sg13_hv_nmos w=2u l=0.45u $ reset whenever SETTLE is low
+XMN8 SETP F VSS VSS sg13_hv_nmos w=1u l=0.45u
+XMP8 SETP F VDDA VDDA sg13_hv_pmos w=2u l=0.4u
 
 .ends

@@ -270,19 +270,18 @@ stack -51.3 $ysw {via1 via2 via3}
 vwire m4 -51.3 [expr {$ysw - 0.3}] [expr {$ym1 + 0.3}] 0.6
 hwire m4 $ym1 -51.6 -47.9 0.6
 
-# setn leaves to the left, and setp, which no device here uses, keeps its pin below
+# setn leaves to the left, and setp, for the input switch, below it
 vwire m2 $xsw [expr {$ysw + 0.25}] 113.3 0.26
-hwire m2 113.15 -52.45 [expr {$xsw + 0.13}] 0.3
-hwire m2 108.05 -52.0 -50.8 0.3
+hwire m2 113.15 -51.9 [expr {$xsw + 0.13}] 0.3
+hwire m2 108.05 -52.45 -50.8 0.3
 
-# setn and vcm up the left side to the input switch
-# setn runs under the top row of the c3 array, whose dummy plates on vdda shield it, then up the
+# setp and vcm up the left side to the input switch
+# setp runs under the top row of the c3 array, whose dummy plates on vdda shield it, then up the
 # left edge under a metal4 strip of vcm, with a metal2 line of vcm between it and the c1
-# array, which is more than 3 um away. A first
-# route in the gap under the c1 array's inn bar gave setn 0.7 fF to inn, which put about 3 mV
-# on the release.
+# array, which is more than 3 um away. A first route in the gap under the c1 array's inn bar,
+# then carrying setn, had 0.7 fF to inn and put about 3 mV on the release.
 set ycorr 123.0
-vwire m2 -52.3 113.0 [expr {$ycorr + 0.15}] 0.3
+vwire m2 -52.3 107.9 [expr {$ycorr + 0.15}] 0.3
 set xleft -104.0
 hwire m2 $ycorr [expr {$xleft - 0.15}] -52.15 0.3
 vwire m2 $xleft [expr {$ycorr - 0.15}] 299.15 0.3

@@ -75,6 +75,7 @@ rect m1 -0.085 -1.3 0.085 1.3
 unit n_1x045 sg13_hv_nmos [dict merge $mos {w 1 l 0.45}]
 rect m1 -0.085 -0.8 0.085 0.8
 unit cap_t cap_cmim {w 6 l 6}
+unit cap_f cap_cmim {w 3 l 3}
 unit r_1x345 rhigh {w 1 l 34.5 bar 0 guard 0}
 unit r_05x25 rhigh {w 0.5 l 25 bar 0 guard 0}
 unit cmim cap_cmim {w 25.8 l 25.8}
@@ -89,7 +90,7 @@ load rf_bias
 
 # nets that run vertically on metal4 at the right-hand side
 # The settle logic keeps to its own end, with VDDD and VSS between it and the bias lines.
-set spines {SETP SETN LB LA SETTLE T VDDD VSS N VDDA VCM IR VBP VBN VBNC VBPC AD1 AD2 VG S2 SA CZ}
+set spines {SETP F FB SETN LB LA SETTLE T VDDD VSS N VDDA VCM IR VBP VBN VBNC VBPC AD1 AD2 VG S2 SA CZ}
 
 # every item places one unit; its pins either drop onto the row's own ring bar or onto a
 # channel track below the row
@@ -261,6 +262,28 @@ rect m5 [expr {[spine_x T] - 0.6}] [expr {$ytt - 0.6}] [expr {[spine_x T] + 0.6}
 via via4 [spine_x T] $ytt
 lappend spine_y(T) $ytt
 
+# power-up flag capacitor on F, bottom plate on VDDA, both taken to their spines on metal3
+set cxf 184
+set cyf 20
+box values $cxf $cyf $cxf $cyf
+getcell rf_bias_cap_f child 0 0
+identify xcf
+rect m6 [expr {$cxf - 1.0}] [expr {$cyf - 0.82}] [expr {$cxf + 5.0}] [expr {$cyf + 0.82}]
+via via5 [expr {$cxf + 4.2}] $cyf 0.4
+rect m5 [expr {$cxf + 3.5}] [expr {$cyf - 0.7}] [expr {$cxf + 4.9}] [expr {$cyf + 0.7}]
+via via4 [expr {$cxf + 4.2}] $cyf
+rect m4 [expr {$cxf + 3.9}] [expr {$cyf - 0.3}] [expr {$cxf + 4.5}] [expr {$cyf + 0.3}]
+via via3 [expr {$cxf + 4.2}] $cyf
+rect m3 [expr {$cxf + 3.95}] [expr {$cyf - 0.25}] [expr {[spine_x F] + 0.15}] [expr {$cyf + 0.25}]
+via via3 [spine_x F] $cyf
+lappend spine_y(F) $cyf
+via via4 [expr {$cxf - 1.5}] [expr {$cyf - 1.5}]
+rect m4 [expr {$cxf - 1.8}] [expr {$cyf - 1.8}] [expr {$cxf - 1.2}] [expr {$cyf - 1.2}]
+via via3 [expr {$cxf - 1.5}] [expr {$cyf - 1.5}]
+rect m3 [expr {$cxf - 1.75}] [expr {$cyf - 1.75}] [expr {[spine_x VDDA] + 0.15}] [expr {$cyf - 1.25}]
+via via3 [spine_x VDDA] [expr {$cyf - 1.5}]
+lappend spine_y(VDDA) [expr {$cyf - 1.5}]
+
 set y -2
 set y [row {
     {xmb3 p_4x2 {D VBP G VBP S VDDA}}
@@ -276,8 +299,10 @@ set y [row {
     {xmp8 p_2x04 {D SETP S VDDA}}
     {xmpf p_03x6 {D VSS G T S SETN}}
     {xmpc p_03x6 {D SETN G VBP S VDDA}}
+    {xmf1 p_03x6 {D F G FB S VDDA}}
+    {xmf2 p_03x6 {D FB G F S VDDA}}
 } VDDA $y]
-gate_up xmp8 p_2x04 LA -1.4
+gate_up xmp8 p_2x04 F -1.4
 
 # M2, twenty units between two dummies in one well, with the well tap on VCM below them, then
 # the ten timer units and a third dummy in the same well.
@@ -349,7 +374,10 @@ set y [row {
     {xinv inv {A SETTLE Y SETTLEB VDD VDDD} 2}
     {xmn5 n_2x045 {D LA G SETTLE S VSS} 4}
     {xmn6 n_2x045 {D LB G SETTLEB S VSS}}
-    {xmn8 n_1x045 {D SETP G LA S VSS}}
+    {xmn8 n_1x045 {D SETP G F S VSS}}
+    {xmf3 n_1x045 {D F G FB S VSS}}
+    {xmf4 n_1x045 {D FB G F S VSS}}
+    {xmfr n_2x045 {D F G LA S VSS}}
 } VSS [expr {$y - 1.0}]]
 set xleft 0
 
