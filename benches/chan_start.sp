@@ -164,8 +164,8 @@ echo "inner_max_mv = $&inner_max_mv"
 
 * time constant of the chain, from the decay of the charge that VG's return leaves on it while
 * the switches hold both ends
-let ta = trelease + 0.15*(topen - trelease)
-let tb = trelease + 0.35*(topen - trelease)
+let ta = trelease + 0.1*(topen - trelease)
+let tb = trelease + 0.25*(topen - trelease)
 meas tran inner_a find inner at=$&ta
 meas tran inner_b find inner at=$&tb
 if inner_a*inner_b > 0

@@ -10,8 +10,8 @@ trim. A load capacitor on each output sets the low-pass corner near 10 kHz. Sour
 and row switches put one channel at a time on a column line, and a unity-gain buffer drives the
 ADC's 10 pF sample capacitor. A sequencer of sg13g2_stdcell logic scans the four channels at the
 565 kHz sample clock and marks each frame with SYNC. A SETTLE input closes a switch across C3 in
-every channel, to bring the channels to their operating point at power-up and after an
-overload.
+every channel and drives every M1 into conduction, to bring the channels to their operating
+point at power-up and after an overload.
 
 The analog blocks use sg13_hv MOS at 3.0 to 3.6 V, the logic runs at 1.2 V. One channel
 (rf_amp) and the bias loop (rf_bias) are drawn. The follower, the buffer and the sequencer are
@@ -39,9 +39,10 @@ Block diagram
    * - Block
      - Contents
    * - rf_bias
-     - gate-bias loop of M1 and M2 with amplifier A, bias lines of the OTA, SETTLE level shifter
+     - gate-bias loop of M1 and M2 with amplifier A, bias lines of the OTA, SETTLE level shifter,
+       gate-line pull-down and hold timer
    * - rf_amp
-     - C1, C3, M1, the folded-cascode OTA, the SETTLE switch and the load capacitor
+     - C1, C3, M1, the folded-cascode OTA, the SETTLE switches and the load capacitor
    * - rf_follow
      - nMOS and switched pMOS followers, column switch, level shifter of the select
    * - rf_buf
@@ -90,7 +91,7 @@ Pins
    * - SETTLE
      - input
      - 1.2 V logic
-     - high closes the switch across C3 in every channel
+     - high closes the switch across C3 in every channel and pulls the gate line of M1 down
    * - CLK
      - input
      - 1.2 V logic
@@ -169,8 +170,30 @@ Sequencer timing
 The selects change on one clock edge, and the level shifters open a row switch faster than they
 close one, so two channels never share the column (9.7 to 13.7 ns break before make over the
 crossings). SETTLE is not driven by the sequencer. The system raises it at power-up and after an
-overload. At power-up it must stay high until the bias loop has started, 2.5 to 2.7 ms after the
-supply ramp (bias_start, extracted core). chan_start releases it 9 ms after the ramp.
+overload.
+
+.. list-table:: SETTLE
+   :header-rows: 1
+
+   * - Use
+     - SETTLE high
+     - Switches open after SETTLE falls
+   * - power-up, SETTLE high from the supply ramp
+     - at least 10 ms after the ramp (chan_start holds it 19 ms)
+     - 26 ms (ff_hot, 50 C) to 136 ms (ss_cold, 0 C)
+   * - after an overload
+     - a 20 ms pulse, which may start 10 ms after the overload
+     - 27 ms (ff_hot) to 140 ms (ss_cold)
+
+While SETTLE is high, the switch across C3 in every channel is closed and VG is pulled about
+0.25 V low, so every M1 unit conducts several hundred times harder and the chains refill within
+2 ms. When SETTLE falls, VG returns first, and rf_bias holds the switches closed for a time that
+ten M1 units set against a capacitor, so the hold follows the chains' own time constant over
+the corners and temperature. The switches then open slowly. The first time SETTLE falls after
+power-up, a second switch from IN to VCM in every channel opens as well, which leaves the
+electrode's double layer uncharged whatever IN's parasitic capacitance. The output rests at its
+operating point through the hold. Figures are from chan_start and overload_settle on the
+extracted core.
 
 Performance
 -----------
@@ -234,6 +257,15 @@ overload bench), from ``make model-records`` (Model records):
 
 .. image:: overload.png
 
+When the tissue stays offset after an overload, the electrode's double layer keeps its share of
+the step, 10 mV * C1/(Cdl + C1) = 0.26 mV for +10 mV, and its 1 Gohm leak returns that to IN
+with a time constant of 1.54 s. At OUT this is 52 mV before the high-pass. Through the
+channel's corner it leaves a tail that peaks near 9 mV (tt), 15 mV (ss_cold) and 6 mV (ff_hot)
+0.6 to 1.2 s after the release and lasts several seconds. These figures are a first-order
+estimate from each corner's high-pass corner, not a simulation. The input switch closes only
+at power-up, because closing it after such an overload would charge the double layer to the
+whole offset, which would then return to IN over seconds.
+
 Layout of rf_amp and rf_bias, and the routed sequencer:
 
 .. image:: rf_amp_layout.png
@@ -275,10 +307,14 @@ Threshold-cancelling bias
    drawn at 2/40 um for a mismatch sigma of 0.4 %.
 
 Fast settle
-   SETTLE is level-shifted in rf_bias and drives a 0.73/0.4 um PMOS switch across C3 in every
-   channel, with a charge-cancelling dummy on INN. While SETTLE is high the OTA holds INN and OUT
-   together, so a channel starts at its operating point within milliseconds rather than the
-   tens of seconds that M1 alone takes to recover upward.
+   M1 is a line of twenty units, whose own time constant is 3 to 5 ms at 37 and 50 C (chan_start,
+   extracted, from the decay of the charge that VG's return leaves on it). After a supply ramp
+   or an overload its inner nodes sit far from INN, and below INN they refill at only one unit's
+   current, which took 60 to 150 ms. SETTLE therefore pulls VG down while it is high, so the
+   chains refill within milliseconds, and the switch across C3 stays closed while VG returns and
+   the chains settle. The switch's gate rises at the timer's own slow rate through cut-off, so
+   its channel charge returns through it while it still conducts. Only the overlap charge of the
+   rest of the swing reaches INN, which is why the switch is 0.3/0.4 um.
 
 Voltage plan
    VCM is 2.4 V, so the NMOS input pair and the folded cascode have room, and OUT rests at VCM
@@ -289,12 +325,6 @@ Voltage plan
 
 Limits not met
 --------------
-
-The offset across M1 20 ms after SETTLE is released (chan_start, at most 1 mV) is missed on the
-extracted channel, with 2.26 mV at best (ss_cold, 50 C) and 4.67 mV at worst (ff_hot, 0 C). On
-the schematic it is 0.14 to 0.94 mV, so the drawn channel adds about 3 mV to the release step,
-by a cause not isolated yet. M1 then removes the offset with its own time constant of 0.3 to
-1 s. The three attempts are recorded in Design failures, Fast settle.
 
 The stretch rows are not met: noise is 4.2 to 4.4 uV against 4 uV, and the high-pass corner
 spans 0.160 to 0.613 Hz over the corners against a window of 0.183 to 0.548 Hz.

@@ -228,6 +228,98 @@ tt, ss_cold and ff_hot. Figures marked schematic come from ``signoff sim`` with
      - frontend_tran
      - worked round at the sign-off corners; the cause is R6's.
 
+Review of the drawn core
+------------------------
+
+Findings D1, D4 and D6 of the review of the drawn core and P1 and P4 of the review of the plan
+for the release. Figures marked extracted come from ``signoff sim signoff/rombo_front.toml
+BENCH`` on the extracted rf_amp and rf_bias at the named corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 20 16
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - D1, P1
+     - The release offset came from M1's inner nodes, which sat about 147 mV below INN and
+       refilled over 30 to 60 ms after release, and chan_start read the offset once.
+     - serious
+     - SETTLE pulls VG down by about 0.25 V, so the chains refill within 2 ms, and rf_bias holds
+       the switch across C3 after SETTLE falls, by ten M1 units charging a capacitor, while VG
+       returns and the chains settle. SETN follows the timer through a PMOS, so the switch cuts
+       off slowly.
+     - chan_start (largest |OUT - INN| over 200 ms after the switches open, with the electrode
+       and three more real chains), overload_settle
+     - fixed: see the table below.
+   * - D4
+     - The dummy XSWD, with drain and source on INN, was extracted with all of INN's metal1 as
+       a junction (34.4 um2).
+     - moderate
+     - XSWD removed; the switch is 0.3/0.4 um and its gate rises slowly through cut-off.
+     - extracted netlist; amp_ac hp_gmin_pct
+     - fixed: the junctions on INN are 0.102 um2 (XSW) and 0.34 um2 (last M1 unit), as drawn.
+   * - D6
+     - SETP ran beside VBNC in rf_bias (11.6 fF).
+     - minor
+     - the settle logic has its own row and spine group, away from the bias lines
+     - extracted netlist
+     - fixed: SETP 0.04 fF and SETN 0.06 fF to VBNC.
+   * - P4
+     - IN's charge after power-up depends on its parasitics to nets that do not end at VCM.
+     - serious
+     - XSWI from IN to VCM, closed from power-up until SETTLE first falls
+     - chan_start (IN at the opening and 200 ms later)
+     - fixed: under 0.04 uV, against about -59 uV estimated without the switch.
+
+.. list-table:: Release of SETTLE on the extracted core
+   :header-rows: 1
+
+   * - Run
+     - Hold after SETTLE falls
+     - Chain time constant
+     - Chain charge at opening
+     - Largest |OUT - INN| in 200 ms
+   * - chan_start, ss_cold, 0 C
+     - HOLD_SS0
+     - TAU_SS0
+     - CHG_SS0
+     - DM_SS0
+   * - chan_start, tt, 37 C
+     - HOLD_TT37
+     - TAU_TT37
+     - CHG_TT37
+     - DM_TT37
+   * - chan_start, ff_hot, 50 C
+     - HOLD_FF50
+     - TAU_FF50
+     - CHG_FF50
+     - DM_FF50
+   * - overload_settle, ss_cold
+     - 140 ms
+     -
+     -
+     - 0.096 mV (both steps)
+   * - overload_settle, tt
+     - 56 ms
+     -
+     -
+     - 0.113 mV (both steps)
+   * - overload_settle, ff_hot
+     - 27 ms
+     -
+     -
+     - 0.121 mV (+10 mV), 0.121 mV (-10 mV)
+
+IN's offset from VCM without the switch splits by charge conservation at IN into its
+capacitance to each net that does not end at VCM, over the electrode's 1.54 nF: VSS (38.0 fF,
+extracted) gives -59.2 uV at VCM = 2.4 V, VDDA (0.86 fF) +0.5 uV at tt, and INN's own offset
+from VCM 2.6 % of it. The switch sets IN's charge whatever these are, and a pad adds far more.
+
 Extracted wiring against the estimates
 --------------------------------------
 

@@ -166,9 +166,8 @@ Release step of the switch across C3
    With a 0.6/0.4 um switch and a 0.3/0.4 um dummy, the release left +0.98 mV at tt and +1.72 mV
    at ss_cold (chan_start, schematic); a 0.9 um switch left -1.83 mV at tt. A 0.73 um switch
    centres the step between -0.93 and +0.94 mV over the three corners at 0, 37 and 50 C on
-   the schematic. The extracted channel adds about +3 mV (2.26 to 4.67 mV), so the row
-   chan_start is still missed after these three attempts and stays listed with its best
-   figure, 2.26 mV at ss_cold and 50 C.
+   the schematic. The extracted channel added about +3 mV (2.26 to 4.67 mV). The cause was not
+   the switch but M1's inner nodes (Release offset from M1's inner nodes).
 
 Timestep too small in the settle benches
    chan_start and overload stopped with a timestep too small in the level shifter's latch
@@ -179,8 +178,89 @@ Timestep too small in the settle benches
 
 Electrode node drift in overload
    The electrode's 1 Gohm leak left IN free to drift by the default 1 pA current tolerance,
-   which showed as about 19 mV at OUT. overload sets abstol=1e-14, and chan_start and
-   pullback hold IN at VCM.
+   which showed as about 19 mV at OUT. overload sets abstol=1e-14, and pullback holds IN at VCM.
+   The cause is in the kit's capacitor model (Electrode node drift from round-off, below).
+
+Release offset from M1's inner nodes
+   The switch across C3 closed only C3. Just before release M1's inner nodes sat about 147 mV
+   below INN at tt and refilled from INN over 30 to 60 ms, so OUT - INN grew after release
+   (3.32 mV 20 ms after it, 4.57 mV 50 ms after it, chan_start, extracted, tt). The earlier
+   attempts resized the switch, which was not the cause. A chain offset below INN refills at
+   one unit's saturation current, IF0*20, so from -150 mV the chain alone took 60 ms at tt and
+   150 ms at ss_cold and 0 C in a design run of the chain on the schematic. SETTLE now also pulls
+   12 nA out of VG, which drops it about 0.25 V and refills the chain within 2 ms at every
+   corner, and the switches are held after SETTLE falls while VG returns and the chain settles
+   at VG's final value. At the opening the chain holds under 0.001 fC against INN (chan_start,
+   extracted, tt, ss_cold and ff_hot).
+
+Hold timer lifted while VG returned
+   The hold is timed by ten M1 units charging a node T from VCM. While VG returned, the units
+   conducted hundreds of times harder, and on the schematic T jumped to 1.2 V (tt) and 2.4 V
+   (ff_hot) within 1 ms, so the switches opened after 0.04 to 1.2 ms and left 1.1 to 5.2 mV. A
+   54 fF capacitor on T holds the jump to about 0.3 V.
+
+Cut-off comparator stopped the transient
+   A first release sensed the switch's cut-off with a copy of the switch against a 12 nA sink
+   and then took SETN to VDDA. At tt and ff_hot the transient stopped with a timestep too small
+   while the sense node crossed, at any step limit from 200 us down to 10 us, and a 0.4 um pull-up
+   on VDDA leaked 25 pA into SETN at ff_hot and 50 C, which moved it ahead of the timer. SETN now
+   follows T through a PMOS source follower, so it rises at T's own slow rate through cut-off
+   and needs no comparator. A 50 us step limit remains in the settle benches, because 200 us
+   steps stopped at the comparator.
+
+Dummy on INN extracted with all of INN
+   Magic extracted XSWD, whose drain and source were both INN, with as = 34.4 um2 and
+   ps = 340 um, the metal1 of all of INN, where 0.1 um2 is drawn. The dummy is removed. Because
+   SETN now rises slowly through the switch's cut-off, the switch's channel charge returns
+   through it while it still conducts, and only the overlap charge of the rest of SETN's swing
+   reaches INN. That charge is set by the switch's width, so XSW is 0.3/0.4 um. In a design run
+   on the schematic at tt a 0.73 um switch left -0.66 mV with a 2 ms ramp and -7.4 mV with a
+   2 ns edge, and a 0.3 um switch -0.28 mV. At 0.15 um the kit's generator puts the gate pad
+   0.14 um from the diffusion strips, under M1.b. The junction on INN is now 0.102 um2 (XSW)
+   and 0.34 um2 (the last M1 unit), as drawn.
+
+Electrode charge set by IN's parasitics
+   C1 reaches the tissue through the electrode's 1.5 nF, which discharges only through 1 Gohm.
+   By charge conservation at IN, IN's offset after power-up is set by where INN ends and by
+   IN's capacitance to nets that do not end at VCM. The extracted IN has 37 fF to VSS, which
+   alone leaves about -58 uV at VCM = 2.4 V, and the 1.54 s discharge of that moves OUT by about
+   1 mV over 200 ms. A pad adds far more. XSWI, a 0.3/0.4 um PMOS in M1's well from IN to VCM,
+   closes with the switch across C3 and sets the electrode's charge exactly. Both of its
+   terminals sit at VCM, so it leaks nothing, and its overlap charge lands on 1.5 nF. IN is
+   within 0.02 uV of VCM when the switches open and within 0.04 uV 200 ms later (chan_start,
+   extracted, three corners).
+
+SETN coupled to INN on its way to the input switch
+   SETN's first route to XSWI ran in the gap between the C3 array and the C1 array, under the
+   C1 array's INN bar, and up the left edge. It had 0.72 fF to INN, and SETN's rise past cut-off
+   put 3.0 mV (tt) and 3.1 mV (ff_hot) on the release (chan_start, extracted). A metal4 strip of
+   VCM over it in the gap left 0.65 fF. SETN now runs under the C3 array's top row, whose dummy
+   plates are on VDDA, and up the left edge under a metal4 strip of VCM with a metal2 line of VCM
+   between it and the C1 array. SETN has 0.013 fF to INN (0.010 fF without the route).
+
+Hold stretched by the timer's wiring
+   On the first extracted rf_bias, T carried about 100 fF of wiring (its line beside S2 through
+   the M2 row, its track through the logic row and the capacitor's TopMetal1 bar across the
+   spines), and the hold was 224 ms at ss_cold and 0 C against 86 ms on the schematic. The
+   capacitor now sits beside the spines, T's line in the M2 row is 0.72 um from S2, and the
+   logic row is placed next to the spines, so the hold is 136 ms at ss_cold and 0 C.
+
+Electrode node drift from round-off
+   With the electrode in chan_start, IN drifted by up to 63 uV over 200 ms (12 mV at OUT,
+   ss_cold) and by 164 uV in a deck of only the electrode and C1's thirty plates, against none
+   with ideal capacitors. Each cap_cmim has a 55 mohm series resistor at its PLUS terminal, and
+   at 2.4 V double precision resolves that resistor's current only to about 1e-14 A, so KCL at
+   the tera-ohm node IN carries a sub-picoampere error. The same floor stalled chan_start for
+   30 minutes with abstol=1e-14 before it reached the release. The settle benches now take
+   every voltage against VCM, so IN sits near 0 V, where the round-off vanishes, and
+   abstol=1e-14 runs in 4 to 6 minutes.
+
+SETP beside VBNC
+   SETP ran beside VBNC in rf_bias with 11.6 fF, so VBNC dipped from 1.281 to 1.087 V and VG
+   stepped by 6.3 mV at release. The settle logic now has a row of its own next to the spines
+   and a group of spines at the end away from the bias lines, with VDDD and VSS between. SETP
+   has 0.04 fF and SETN 0.06 fF to VBNC. LB, which switches only with SETTLE while the switches
+   are held, has 4.2 fF to VG.
 
 Whole front end
 ---------------
@@ -207,12 +287,11 @@ Timestep too small at clock edges with the sequencer as transistors
    not help. The 10 ns step limit stays.
 
 Corner off the formula at fast MOS and 50 C
-   bias_op on the extracted core puts the corner 20 % under its formula at ff with wcs
-   passives and 50 C, and amp_ac's tenfold gmin step moves it by 3.3 to 3.8 % at ff with wcs
-   passives (Crossings). Magic extracts XSWD, whose drain and source are both INN, with
-   the metal1 area of all of INN (34.4 um2 against 0.1 um2 drawn) as its source junction, so
-   the extracted channel carries a junction on INN that the layout does not have. The
-   extraction cannot be changed here, and the effect is recorded rather than mended.
+   bias_op on the extracted core put the corner 20 % under its formula at ff with wcs
+   passives and 50 C, and amp_ac's tenfold gmin step moved it by 3.3 to 3.8 % at ff with wcs
+   passives (Crossings). Magic extracted XSWD, whose drain and source were both INN, with the
+   metal1 area of all of INN (34.4 um2 against 0.1 um2 drawn) as its source junction. XSWD is
+   removed (Dummy on INN extracted with all of INN).
 
 Model
 -----

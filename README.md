@@ -6,9 +6,10 @@ whose high-pass corner is set by a pseudo-resistor M1. A shared bias loop holds 
 every M1 at a voltage that cancels the threshold, so the corner stays between 0.1 Hz and 1 Hz
 over process, temperature and mismatch without trim. M1 is twenty units in series of the very
 unit that M2, the loop's diode, repeats twenty times in parallel, and both sit in n-wells on
-VCM. A SETTLE input closes a switch across each channel's feedback capacitor, which holds every
-channel at its operating point at power-up and after an overload. Its release leaves 2 to 5 mV
-across M1 on the extracted channel, which M1 then removes over about a second. Source
+VCM. A SETTLE input closes a switch across each channel's feedback capacitor and pulls the gate
+line of M1 down, so every channel and its M1 chain reach the operating point within milliseconds
+at power-up and after an overload. rf_bias holds the switches for a time that follows the chains'
+own time constant after SETTLE falls, and the release leaves about 0.1 mV across M1. Source
 followers and row switches put one channel at a time on a column line, and a unity-gain buffer
 drives the ADC's 10 pF sample capacitor. A sequencer of sg13g2_stdcell logic scans the
 channels at the 565 kHz sample clock and marks each frame with a sync pulse. The analog runs
@@ -39,7 +40,7 @@ IN2..IN4 ─────► three more channels, the same ─┘            └�
 | VCM | input | 2.4 V | reference electrode, OTA common mode and the n-well of M1 and M2 |
 | IR | input | 0.5 uA PTAT | into the bias loop's reference diode |
 | I1 | input | 30 pA PTAT | drawn from the gate line of M1 and M2 |
-| SETTLE | input | 1.2 V logic | high closes the switch across C3 in every channel |
+| SETTLE | input | 1.2 V logic | high closes the switch across C3 in every channel and pulls VG down; the switches open a hold time after it falls |
 | CLK, RST_N | input | 1.2 V logic | 565 kHz sample clock, reset active low |
 | SYNC | output | 1.2 V logic | high for one clock period after channel 4 |
 | AOUT | output | 1.2 to 2.6 V | multiplexed output into a 10 pF sample capacitor |
@@ -95,9 +96,8 @@ The routed sequencer has 30 cells on a 90.72 by 96.39 um die. seq_flow counts ev
 kit's KLayout deck except the chip-level density and coverage rules, which a block without fill
 can't meet (15 markers, printed as layout_density_markers); they belong to the chip's fill.
 
-The offset left by the release of SETTLE is listed in signoff/pending, with its reason. The
-crossings of MOS, passive, supply and temperature corners that the sign-off corners leave out are
-in doc/crossings.rst, from `make crossings`. Multi-second records of the high-pass corner and of
+The crossings of MOS, passive, supply and temperature corners that the sign-off corners leave out
+are in doc/crossings.rst, from `make crossings`. Multi-second records of the high-pass corner and of
 the overload recovery use the model and are in doc/model_records.rst, from `make model-records`.
 The plot below is AOUT's sample capacitor over the two measured frames of frontend_tran at tt.
 
@@ -155,8 +155,9 @@ doc/failures.rst with their cause. These change the block interfaces:
 - The loops are broken between two ports that the level above joins: OUT and FB of rf_amp,
   SA and S2 of rf_bias. The loop-gain benches inject the Tian probe there.
 - I1 is drawn from the gate line itself, so rf_bias has a VG port and no I1 port.
-- rf_bias level-shifts SETTLE and drives SETN and SETP into every channel, where SETN closes
-  the switch across C3 and SETP drives its charge-cancelling dummy.
+- rf_bias level-shifts SETTLE and drives SETN and SETP into every channel. SETN closes the
+  switch across C3 and follows rf_bias's hold timer on release. SETP closes a switch from IN to
+  VCM from power-up until SETTLE first falls, so the electrode starts uncharged.
 - The sequencer keeps channel 1 selected through reset, so the column is never undriven.
 - rf_buf mirrors a local 4 uA diode fed from VBP, and rf_follow's column source mirrors a local
   diode fed from VBN, because large-swing drains on the shared 0.5 uA bias lines kicked them
@@ -164,5 +165,5 @@ doc/failures.rst with their cause. These change the block interfaces:
 
 | Drawn cell | Size | Picture |
 |---|---|---|
-| rf_amp | 192.2 x 295.4 um | doc/rf_amp_layout.png |
-| rf_bias | 168.2 x 137.9 um | doc/rf_bias_layout.png |
+| rf_amp | 199.9 x 301.2 um | doc/rf_amp_layout.png |
+| rf_bias | 224.1 x 150.9 um | doc/rf_bias_layout.png |
