@@ -1,16 +1,19 @@
 bias_start: start-up of the gate-bias loop on a supply ramp
 
+* node 0 is VCM, as in chan_start
+* Taken against ground, the operating point with four real chains failed at ss_cold.
+vcm 0 vss dc 2.4 pwl(0 0 10u 0 110u 2.4)
+
 * supply and common mode ramp together in 100 us; the ptat currents follow the supply
-vdd vdda 0 dc {vdd} pwl(0 0 10u 0 110u {vdd})
-vddd vddd 0 {vddd}
-vsettle settledrive 0 0
+vdd vdda vss dc {vdd} pwl(0 0 10u 0 110u {vdd})
+vddd vddd vss {vddd}
+vsettle settledrive vss 0
 rsettle settledrive settle 1k
-vcm vcm 0 dc 2.4 pwl(0 0 10u 0 110u 2.4)
-bir vdda ir i=0.5u*(temper+273.15)/310.15*v(vdda)/{vdd}
-bi1 vg 0 i=30p*(temper+273.15)/310.15*v(vdda)/{vdd}
+bir vdda ir i=0.5u*(temper+273.15)/310.15*v(vdda,vss)/{vdd}
+bi1 vg vss i=30p*(temper+273.15)/310.15*v(vdda,vss)/{vdd}
 
 * bias loop with four channels' M1 chains on VG
-xbias vdda vddd 0 ir vcm settle vg s2 s2 vbn vbp vbnc vbpc setn setp rf_bias
+xbias vdda vddd vss ir 0 settle vg s2 s2 vbn vbp vbnc vbpc setn setp rf_bias
 .subckt m1_chain fb vg inn vcm
 xu01 fb vg n1 vcm sg13_hv_pmos w=1u l=2u
 xu02 n1 vg n2 vcm sg13_hv_pmos w=1u l=2u
@@ -33,14 +36,20 @@ xu18 n17 vg n18 vcm sg13_hv_pmos w=1u l=2u
 xu19 n18 vg n19 vcm sg13_hv_pmos w=1u l=2u
 xu20 n19 vg inn vcm sg13_hv_pmos w=1u l=2u
 .ends
-xchain1 vcm vg vcm vcm m1_chain
-xchain2 vcm vg vcm vcm m1_chain
-xchain3 vcm vg vcm vcm m1_chain
-xchain4 vcm vg vcm vcm m1_chain
+xchain1 0 vg 0 0 m1_chain
+xchain2 0 vg 0 0 m1_chain
+xchain3 0 vg 0 0 m1_chain
+xchain4 0 vg 0 0 m1_chain
 
 * four channels' wire estimates on the shared lines
-cwire_vg_channels vg 0 80f
-cwire_s2_channels s2 0 80f
+cwire_vg_channels vg vss 80f
+cwire_s2_channels s2 vss 80f
+
+* inner nodes of the chains, which the operating point otherwise loses at 0 C
+.nodeset v(xchain1.n1)=0 v(xchain1.n2)=0 v(xchain1.n3)=0 v(xchain1.n4)=0 v(xchain1.n5)=0 v(xchain1.n6)=0 v(xchain1.n7)=0 v(xchain1.n8)=0 v(xchain1.n9)=0 v(xchain1.n10)=0 v(xchain1.n11)=0 v(xchain1.n12)=0 v(xchain1.n13)=0 v(xchain1.n14)=0 v(xchain1.n15)=0 v(xchain1.n16)=0 v(xchain1.n17)=0 v(xchain1.n18)=0 v(xchain1.n19)=0
+.nodeset v(xchain2.n1)=0 v(xchain2.n2)=0 v(xchain2.n3)=0 v(xchain2.n4)=0 v(xchain2.n5)=0 v(xchain2.n6)=0 v(xchain2.n7)=0 v(xchain2.n8)=0 v(xchain2.n9)=0 v(xchain2.n10)=0 v(xchain2.n11)=0 v(xchain2.n12)=0 v(xchain2.n13)=0 v(xchain2.n14)=0 v(xchain2.n15)=0 v(xchain2.n16)=0 v(xchain2.n17)=0 v(xchain2.n18)=0 v(xchain2.n19)=0
+.nodeset v(xchain3.n1)=0 v(xchain3.n2)=0 v(xchain3.n3)=0 v(xchain3.n4)=0 v(xchain3.n5)=0 v(xchain3.n6)=0 v(xchain3.n7)=0 v(xchain3.n8)=0 v(xchain3.n9)=0 v(xchain3.n10)=0 v(xchain3.n11)=0 v(xchain3.n12)=0 v(xchain3.n13)=0 v(xchain3.n14)=0 v(xchain3.n15)=0 v(xchain3.n16)=0 v(xchain3.n17)=0 v(xchain3.n18)=0 v(xchain3.n19)=0
+.nodeset v(xchain4.n1)=0 v(xchain4.n2)=0 v(xchain4.n3)=0 v(xchain4.n4)=0 v(xchain4.n5)=0 v(xchain4.n6)=0 v(xchain4.n7)=0 v(xchain4.n8)=0 v(xchain4.n9)=0 v(xchain4.n10)=0 v(xchain4.n11)=0 v(xchain4.n12)=0 v(xchain4.n13)=0 v(xchain4.n14)=0 v(xchain4.n15)=0 v(xchain4.n16)=0 v(xchain4.n17)=0 v(xchain4.n18)=0 v(xchain4.n19)=0
 
 .control
 optran 1 1 1 0 0 0

@@ -180,7 +180,7 @@ overload.
      - Switches open after SETTLE falls
    * - power-up, SETTLE high from the supply ramp
      - at least 10 ms after the ramp (chan_start holds it 19 ms)
-     - 26 ms (ff_hot, 50 C) to 136 ms (ss_cold, 0 C)
+     - 27 ms (ff_hot, 50 C) to 141 ms (ss_cold, 0 C)
    * - after an overload
      - a 20 ms pulse, which may start 10 ms after the overload
      - 27 ms (ff_hot) to 140 ms (ss_cold)
@@ -307,8 +307,9 @@ Threshold-cancelling bias
    drawn at 2/40 um for a mismatch sigma of 0.4 %.
 
 Fast settle
-   M1 is a line of twenty units, whose own time constant is 3 to 5 ms at 37 and 50 C (chan_start,
-   extracted, from the decay of the charge that VG's return leaves on it). After a supply ramp
+   M1 is a line of twenty units, whose own time constant is 3.0 ms (ff_hot, 50 C), 5.6 ms (tt,
+   37 C) and 11.6 ms (ss_cold, 0 C) (chan_start, extracted, from the decay of the charge that
+   VG's return leaves on it while both ends are held). After a supply ramp
    or an overload its inner nodes sit far from INN, and below INN they refill at only one unit's
    current, which took 60 to 150 ms. SETTLE therefore pulls VG down while it is high, so the
    chains refill within milliseconds, and the switch across C3 stays closed while VG returns and

@@ -274,7 +274,8 @@ BENCH`` on the extracted rf_amp and rf_bias at the named corner.
      - serious
      - XSWI from IN to VCM, closed from power-up until SETTLE first falls
      - chan_start (IN at the opening and 200 ms later)
-     - fixed: under 0.04 uV, against about -59 uV estimated without the switch.
+     - fixed: within 0.7 uV (ff_hot) of VCM when the C3 switch opens, against about -59 uV
+       estimated without the switch.
 
 .. list-table:: Release of SETTLE on the extracted core
    :header-rows: 1
@@ -285,20 +286,20 @@ BENCH`` on the extracted rf_amp and rf_bias at the named corner.
      - Chain charge at opening
      - Largest |OUT - INN| in 200 ms
    * - chan_start, ss_cold, 0 C
-     - HOLD_SS0
-     - TAU_SS0
-     - CHG_SS0
-     - DM_SS0
+     - 141 ms
+     - 11.6 ms
+     - -0.0003 fC
+     - 0.093 mV
    * - chan_start, tt, 37 C
-     - HOLD_TT37
-     - TAU_TT37
-     - CHG_TT37
-     - DM_TT37
+     - 57 ms
+     - 5.6 ms
+     - -0.0001 fC
+     - 0.112 mV
    * - chan_start, ff_hot, 50 C
-     - HOLD_FF50
-     - TAU_FF50
-     - CHG_FF50
-     - DM_FF50
+     - 27 ms
+     - 3.0 ms
+     - 0.00005 fC
+     - 0.124 mV
    * - overload_settle, ss_cold
      - 140 ms
      -

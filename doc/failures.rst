@@ -225,10 +225,12 @@ Electrode charge set by IN's parasitics
    IN's capacitance to nets that do not end at VCM. The extracted IN has 37 fF to VSS, which
    alone leaves about -58 uV at VCM = 2.4 V, and the 1.54 s discharge of that moves OUT by about
    1 mV over 200 ms. A pad adds far more. XSWI, a 0.3/0.4 um PMOS in M1's well from IN to VCM,
-   closes with the switch across C3 and sets the electrode's charge exactly. Both of its
-   terminals sit at VCM, so it leaks nothing, and its overlap charge lands on 1.5 nF. IN is
-   within 0.02 uV of VCM when the switches open and within 0.04 uV 200 ms later (chan_start,
-   extracted, three corners).
+   is closed from power-up until SETTLE first falls and sets the electrode's charge exactly.
+   Both of its terminals sit at VCM, so it leaks nothing, and its charge lands on 1.5 nF. IN is
+   within 0.7 uV of VCM when the switch across C3 opens (chan_start, extracted, ff_hot, 50 C).
+   Closed with every SETTLE pulse, it would charge the double layer to a tissue offset that
+   persists after an overload, which the 1 Gohm then returns to IN over seconds, so rf_bias
+   drives its gate SETP from a flag that power-up sets and the first fall of SETTLE clears.
 
 SETN coupled to INN on its way to the input switch
    SETN's first route to XSWI ran in the gap between the C3 array and the C1 array, under the
@@ -243,7 +245,7 @@ Hold stretched by the timer's wiring
    the M2 row, its track through the logic row and the capacitor's TopMetal1 bar across the
    spines), and the hold was 224 ms at ss_cold and 0 C against 86 ms on the schematic. The
    capacitor now sits beside the spines, T's line in the M2 row is 0.72 um from S2, and the
-   logic row is placed next to the spines, so the hold is 136 ms at ss_cold and 0 C.
+   logic row is placed next to the spines, so the hold is 141 ms at ss_cold and 0 C.
 
 Electrode node drift from round-off
    With the electrode in chan_start, IN drifted by up to 63 uV over 200 ms (12 mV at OUT,
@@ -254,6 +256,12 @@ Electrode node drift from round-off
    30 minutes with abstol=1e-14 before it reached the release. The settle benches now take
    every voltage against VCM, so IN sits near 0 V, where the round-off vanishes, and
    abstol=1e-14 runs in 4 to 6 minutes.
+
+Operating point lost with real chains at ss_cold
+   With the four channels' twenty-unit chains on VG in place of one 1/40 um device each,
+   bias_start found no operating point at ss_cold and 0 C, with or without a nodeset on every
+   inner node. Taken against VCM, as the settle benches are, it converges, and the start-up
+   takes 2.86 ms there.
 
 SETP beside VBNC
    SETP ran beside VBNC in rf_bias with 11.6 fF, so VBNC dipped from 1.281 to 1.087 V and VG

@@ -62,7 +62,7 @@ with its least, typical and greatest value in each view.
 | Midband gain | 45 to 47 dB | 45.91 dB | 45.86 dB | 45.84 dB | 45.87 dB | 45.80 / 45.78 / 45.80 dB | amp_ac, model |
 | Model gain against the transistors | at most 0.3 dB | | | | | 0.061 / 0.056 / 0.063 dB | model |
 | Midband gain, drawn core configuration | 45 to 47 dB | | 45.86 dB | 45.84 dB | 45.87 dB | | amp_ac |
-| High-pass corner, 0 / 37 / 50 C | 0.1 to 1 Hz | 0.344 Hz at 37 C | 0.299 / 0.346 / 0.332 Hz | 0.160 / 0.190 / 0.179 Hz | 0.552 / 0.613 / 0.606 Hz | 0.334 / 0.157 / 0.601 Hz at the corner's temperature | amp_ac, model |
+| High-pass corner, 0 / 37 / 50 C | 0.1 to 1 Hz | 0.344 Hz at 37 C | 0.298 / 0.343 / 0.332 Hz | 0.162 / 0.195 / 0.181 Hz | 0.550 / 0.616 / 0.609 Hz | 0.334 / 0.157 / 0.601 Hz at the corner's temperature | amp_ac, model |
 | High-pass corner, 16 mismatch samples at 0 and 50 C | 0.1 to 1 Hz | | | lowest 0.138 Hz (0 C) | highest 0.691 Hz (50 C) | | amp_ac |
 | Low-pass corner | at least 7.5 kHz | 10.17 kHz | 10.00 kHz | 8.98 kHz | 11.24 kHz | | amp_ac |
 | Input-referred noise, 1 Hz to 10 kHz (estimate from .noise) | at most 6 uV | 4.33 uV | 4.39 uV | 4.18 uV | 4.42 uV | | amp_noise |
@@ -71,13 +71,20 @@ with its least, typical and greatest value in each view.
 | Smallest step between adjacent channels at AOUT | at least 1 V | 1.115 V | 1.106 V | 1.104 V | 1.107 V | | frontend_tran |
 | Supply power, both supplies | at most 1.3 mW | 0.507 mW | 0.507 mW | | | | frontend_tran |
 | Channel loop phase margin | at least 60 deg | 91.3 deg | 91.4 deg | 91.4 deg | 91.4 deg | | amp_stb |
-| Bias loop phase margin | at least 60 deg | 75.6 deg | 72.2 deg | 79.7 deg | 65.5 deg | | bias_stb |
+| Bias loop phase margin | at least 60 deg | 75.6 deg | 70.5 deg | 78.0 deg | 63.6 deg | | bias_stb |
 | Buffer phase margin into 10 pF | at least 60 deg | 79.6 deg | 79.6 deg | 88.6 deg | 70.7 deg | | buf_stb |
-| Bias start-up, M1 gate within 1 mV | at most 100 ms | 2.52 ms | 2.71 ms | 2.49 ms | 2.73 ms | | bias_start |
-| Offset across M1 20 ms after SETTLE is released, 0 / 37 / 50 C | at most 1 mV | 0.94 / 0.24 / 0.59 mV | 3.26 / 3.32 / 2.98 mV, missed | 2.37 / 2.37 / 2.26 mV, missed | 4.67 / 3.72 / 2.67 mV, missed | | chan_start |
+| Bias start-up, M1 gate within 1 mV, four real M1 chains | at most 100 ms | | 3.12 ms | 2.86 ms | 3.21 ms | | bias_start |
+| Largest offset across M1 over 200 ms after the settle switches open, from zero supplies, 0 / 37 / 50 C | at most 1 mV | | 0.123 / 0.112 / 0.107 mV | 0.093 / 0.084 / 0.081 mV | 0.146 / 0.130 / 0.124 mV | | chan_start |
+| Largest offset across M1 over 200 ms after the settle switches open, after a +/-10 mV input step and a 20 ms SETTLE pulse | at most 1 mV | | 0.113 mV | 0.096 mV | 0.121 mV | | overload_settle |
 | Sigma of the IR copy into N, 16 samples | at most 1.5 % | | 0.36 % | 0.38 % | 0.36 % | | hp_sensitivity |
 | Noise, stretch | at most 4 uV | 4.33 uV, missed | 4.39 uV, missed | 4.18 uV, missed | 4.42 uV, missed | | amp_noise |
 | High-pass corner within a ratio of 3, stretch | 0.183 to 0.548 Hz | | met | missed (0.160 Hz) | missed (0.613 Hz) | | amp_ac |
+
+The extracted figures of chan_start, overload_settle, bias_start, bias_stb and the high-pass
+corner come from `signoff sim signoff/rombo_front.toml BENCH --corner CORNER` of each bench on the
+present drawn core, and the rest from the earlier clean-clone run. The bias loop's phase margin
+with four real M1 chains on VG equals the figure with the benches' 1/40 um stand-ins (70.463
+against 70.464 deg at tt, 63.642 deg at ff_hot, extracted).
 
 The sequencer's rows hold at one corner, because its benches time or simulate their own
 corners. seq_bench and seq_reset run in Icarus on the RTL and on the synthesised gate-level
