@@ -3,7 +3,7 @@ chan_start: channel started from zero supplies with SETTLE held high, then relea
 .param tlogic = 110u
 .param tanalog = 1.01m
 .param trelease = 20m
-.param tstop = 0.36
+.param tstop = 0.42
 .param window = 0.2
 .csparam tanalog = {tanalog}
 .csparam trelease = {trelease}
@@ -145,8 +145,8 @@ echo "hold_ms = $&hold_ms"
 * chain and electrode when the switches open
 meas tran inner_sum find inner at=$&topen
 meas tran in_open find v(in) at=$&topen
-let inner_charge_fc = 1e15*cnode*inner_sum
-let inner_charge_mv = 1000*cnode*inner_sum/200f
+let inner_charge_fc = 1e15*ac1.cnode*inner_sum
+let inner_charge_mv = 1000*ac1.cnode*inner_sum/200f
 let in_open_uv = 1e6*in_open
 echo "inner_charge_fc = $&inner_charge_fc"
 echo "inner_charge_mv = $&inner_charge_mv"
@@ -162,9 +162,10 @@ end
 let inner_max_mv = 1000*inner_max
 echo "inner_max_mv = $&inner_max_mv"
 
-* time constant of the chain, from the decay of its charge while the switches hold it
-let ta = trelease + 0.4*(topen - trelease)
-let tb = trelease + 0.9*(topen - trelease)
+* time constant of the chain, from the decay of the charge that VG's return leaves on it while
+* the switches hold both ends
+let ta = trelease + 0.1*(topen - trelease)
+let tb = trelease + 0.25*(topen - trelease)
 meas tran inner_a find inner at=$&ta
 meas tran inner_b find inner at=$&tb
 if inner_a*inner_b > 0

@@ -231,9 +231,9 @@ tt, ss_cold and ff_hot. Figures marked schematic come from ``signoff sim`` with
 Review of the drawn core
 ------------------------
 
-Findings raised against the drawn and extracted core. Figures marked extracted come from
-``signoff sim signoff/rombo_front.toml BENCH --corner CORNER`` on the layouts of
-``make layout``, with rf_follow from its schematic.
+Findings of the review of the drawn core (D1 to D6) and of the review of the plan for the release
+(P1, P2 and P4). Figures marked extracted come from ``signoff sim signoff/rombo_front.toml
+BENCH --corner CORNER`` on the extracted rf_amp and rf_bias, with rf_follow from its schematic.
 
 .. list-table::
    :header-rows: 1
@@ -245,6 +245,17 @@ Findings raised against the drawn and extracted core. Figures marked extracted c
      - Fix
      - Test or run
      - State
+   * - D1, P1
+     - The release offset came from M1's inner nodes, which sat about 147 mV below INN and
+       refilled over 30 to 60 ms after release, and chan_start read the offset once.
+     - serious
+     - SETTLE pulls VG down by about 0.25 V, so the chains refill within 2 ms, and rf_bias holds
+       the switch across C3 after SETTLE falls, by ten M1 units charging a capacitor, while VG
+       returns and the chains settle. SETN follows the timer through a PMOS, so the switch cuts
+       off slowly.
+     - chan_start (largest |OUT - INN| over 200 ms after the switches open, with the electrode
+       and three more real chains), overload_settle
+     - fixed: see the table below.
    * - D2
      - INN had 439 fF of wiring to VSS (C1's Metal5 bottom plates over the substrate) and the
        input device's gate-to-bulk capacitance (1.11 pF), since its body was the substrate.
@@ -273,6 +284,30 @@ Findings raised against the drawn and extracted core. Figures marked extracted c
      - stated: the corner leaves 0.1 Hz at an upward drift of 0.20, 0.048 and 0.44 mV/s and
        the channel saturates at 0.29, 0.12 and 0.52 mV/s (tt, ss_cold, ff_hot, extracted);
        downward, the corner passes 1 Hz at 0.54, 0.60 and 0.33 mV/s.
+   * - D4
+     - The dummy XSWD, with drain and source on INN, was extracted with all of INN's metal1 as
+       a junction (34.4 um2).
+     - moderate
+     - XSWD removed; the switch is 0.3/0.4 um and its gate rises slowly through cut-off.
+     - extracted netlist; amp_ac hp_gmin_pct
+     - fixed: the junctions on INN are 0.102 um2 (XSW) and 0.34 um2 (last M1 unit), as drawn.
+   * - D5
+     - The documents a user needs were incomplete: ``make frontend`` rewrote a committed
+       picture, README did not state the sign-off verdicts, and the datasheet left out rows,
+       the electrode model, the input range, VCM's source, IR and I1, the clock and sampling,
+       SETTLE's times, power at 3.6 V, the supply currents and a power-up figure.
+     - moderate
+     - See Documents for an integrator below.
+     - a clean clone after ``make frontend``; tests/test_datasheet.py
+     - fixed, each part as that section gives it.
+   * - D6
+     - SETP ran beside VBNC in rf_bias (11.6 fF), and amp_ac's tenfold-gmin shift of the corner
+       reached 1.18 % at tt and 5.08 % in one mismatch sample at 0 C.
+     - minor
+     - The settle logic has its own row and spine group, away from the bias lines. The gmin
+       shift came from XSWD's extracted junction on INN (D4), which is gone.
+     - extracted netlist; amp_ac hp_gmin_pct at every corner and mismatch sample
+     - fixed: SETP 0.04 fF and SETN 0.06 fF to VBNC. hp_gmin_pct GMIN_STATE
    * - P2
      - Ground coupling and crosstalk depend on where the tissue is held. Behind a 1.5 nF
        reference electrode the input pairs' and the shield's capacitance on VCM divide VSS
@@ -287,6 +322,57 @@ Findings raised against the drawn and extracted core. Figures marked extracted c
        (ground_coupling, extracted), 5.6 pF for four channels and 22 pF for sixteen, most
        of it the junction of the n-well under C1. The reference electrode's share of
        crosstalk is stated in the datasheet from the plan's estimate.
+   * - P4
+     - IN's charge after power-up depends on its parasitics to nets that do not end at VCM.
+     - serious
+     - XSWI from IN to VCM, closed from power-up until SETTLE first falls
+     - chan_start (IN at the opening and 200 ms later)
+     - fixed: within 0.7 uV (ff_hot) of VCM when the C3 switch opens, against about -59 uV
+       estimated without the switch.
+
+.. list-table:: Release of SETTLE on the extracted core
+   :header-rows: 1
+
+   * - Run
+     - Hold after SETTLE falls
+     - Chain time constant
+     - Chain charge at opening
+     - Largest |OUT - INN| in 200 ms
+   * - chan_start, ss_cold, 0 C
+     - 141 ms
+     - 11.6 ms
+     - -0.0003 fC
+     - 0.093 mV
+   * - chan_start, tt, 37 C
+     - 57 ms
+     - 5.6 ms
+     - -0.0001 fC
+     - 0.112 mV
+   * - chan_start, ff_hot, 50 C
+     - 27 ms
+     - 3.0 ms
+     - 0.00005 fC
+     - 0.124 mV
+   * - overload_settle, ss_cold
+     - 140 ms
+     -
+     -
+     - 0.096 mV (both steps)
+   * - overload_settle, tt
+     - 56 ms
+     -
+     -
+     - 0.113 mV (both steps)
+   * - overload_settle, ff_hot
+     - 27 ms
+     -
+     -
+     - 0.121 mV (+10 mV), 0.121 mV (-10 mV)
+
+IN's offset from VCM without the switch splits by charge conservation at IN into its
+capacitance to each net that does not end at VCM, over the electrode's 1.54 nF: VSS (38.0 fF,
+extracted) gives -59.2 uV at VCM = 2.4 V, VDDA (0.86 fF) +0.5 uV at tt, and INN's own offset
+from VCM 2.6 % of it. The switch sets IN's charge whatever these are, and a pad adds far more.
 
 High-pass corner's spread
 -------------------------

@@ -10,13 +10,13 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 # the two times that the system must give SETTLE
-HOLD_MS = 9.0
+HOLD_MS = 19.0
 PULSE_MS = 20.0
 
-# power-up order and the bias loop's start-up (bias_start, extracted core, 2.49 to 2.73 ms)
+# power-up order and the bias loop's start-up (bias_start, extracted core, 2.86 to 3.21 ms)
 LOGIC_RAMP_MS = 0.1
 ANALOG_RAMP_MS = 1.0
-BIAS_START_MS = 2.7
+BIAS_START_MS = 3.2
 
 # drawing only: the gap before the overload and the time shown after each release
 GAP_MS = 6.0
@@ -44,6 +44,9 @@ TABLE = """\
    * - SETTLE pulse after an overload
      - t_pulse
      - at least {pulse:g} ms
+   * - switches held closed inside rf_bias after SETTLE falls
+     - t_inner
+     - 27 to 141 ms over the corners (chan_start, overload_settle, extracted)
 """
 
 
