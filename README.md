@@ -189,6 +189,6 @@ doc/failures.rst with their cause. These change the block interfaces:
 
 | Drawn cell | Size | Picture |
 |---|---|---|
-| rf_amp | 193.3 x 295.4 um | doc/rf_amp_layout.png |
-| rf_bias | 168.2 x 137.9 um | doc/rf_bias_layout.png |
+| rf_amp | 200.9 x 301.2 um | doc/rf_amp_layout.png |
+| rf_bias | 224.1 x 150.9 um | doc/rf_bias_layout.png |
 | rf_seq, routed | 90.72 x 96.39 um | doc/rf_seq_layout.png |
