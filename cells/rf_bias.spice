@@ -100,7 +100,9 @@ XMT7 T VG VCM VCM sg13_hv_pmos w=1u l=2u
 XMT8 T VG VCM VCM sg13_hv_pmos w=1u l=2u
 XMT9 T VG VCM VCM sg13_hv_pmos w=1u l=2u
 XMT10 T VG VCM VCM sg13_hv_pmos w=1u l=2u
-XCT T VSS cap_cmim w=6u l=6u $ 54 fF, so the units' surge while VG returns lifts T by a fraction of its swing
+* T takes XCT's MINUS plate, as INN takes its capacitors', because the model's 55 mohm series
+* resistor on PLUS leaves femtoamperes of round-off in KCL at a node that only femtoamperes charge.
+XCT VSS T cap_cmim w=6u l=6u $ 54 fF, so the units' surge while VG returns lifts T by a fraction of its swing
 XMN7 T LB VSS VSS sg13_hv_nmos w=2u l=2u $ long, so its off-state leakage stays far below the units' current
 
 * setn, a follower of T

@@ -237,22 +237,41 @@ tissue through the reference electrode. VCM sets the OTA's common mode, the rest
 and the n-wells of M1 and M2, and every channel's signal current through C1 returns through the
 reference electrode. The on-chip rows hold the tissue at VCM.
 
-The capacitance that VCM's driver sees is measured by the ground_coupling bench, which drives
-VSS against VCM on the extracted channel. Its figures for four and sixteen channels will be added
-to this table from that bench's run.
+The capacitance that VCM's driver sees comes from the ground_coupling bench, which drives VSS
+against VCM on the extracted channel and reads the current of VCM's source into one channel and
+into the bias loop. Most of a channel's share is the junction of the n-well on VCM under C1,
+which keeps C1's bottom plates off the substrate (Virtual ground on the substrate, Design
+failures). Four and sixteen channels are the bias loop's share plus four or sixteen channels'.
 
-.. list-table:: Load on VCM
+.. list-table:: Load on VCM, capacitance to VSS at 1 kHz
    :header-rows: 1
 
-   * - Channels
-     - Capacitance from VCM to VSS
-     - Run
-   * - 4
-     - from ground_coupling
-     - ground_coupling, extracted core
-   * - 16
-     - from ground_coupling, scaled by channel
-     - ground_coupling, extracted core
+   * - Corner
+     - One channel
+     - Bias loop
+     - Four channels
+     - Sixteen channels
+   * - tt
+     - VCM_TT_1 pF
+     - VCM_TT_B pF
+     - VCM_TT_4 pF
+     - VCM_TT_16 pF
+   * - ss_cold
+     - VCM_SS_1 pF
+     - VCM_SS_B pF
+     - VCM_SS_4 pF
+     - VCM_SS_16 pF
+   * - ff_hot
+     - VCM_FF_1 pF
+     - VCM_FF_B pF
+     - VCM_FF_4 pF
+     - VCM_FF_16 pF
+
+Every channel's signal current through C1 returns through the reference electrode, so the
+reference electrode's impedance sets a crosstalk between channels that no on-chip bench sees.
+With sixteen channels a reference of 1.5 nF moves the tissue by about 1.8 % of a channel's
+signal, and -60 dB of crosstalk needs about 38 nF, under about 4 kohm at 1 kHz. These two figures
+are the plan's estimate, not a simulation.
 
 Bias currents IR and I1
 -----------------------
@@ -439,6 +458,31 @@ extracted core.
 t_hold and t_pulse are the times that chan_start and overload_settle run with, and both are set
 in the script that draws the figure and writes the table (``make doc-timing``). Shorter times
 were not run.
+
+Electrode drift
+---------------
+
+A steady electrode drift r feeds C1 r into INN, which only M1 can carry away. M1's well and gate
+are fixed against VCM, so it carries at most IF0 out of INN with OUT below INN, and without
+limit the other way. An upward drift therefore lowers M1's conductance and, past IF0/C1, leaves
+no operating point: OUT runs to its floor. A downward drift raises the conductance and the
+corner. The drift bench injects a steady current into INN in each direction, fits M1's law to
+OUT - INN, and scales the corner at rest by the conductance that the law gives (``signoff sim
+signoff/rombo_front.toml drift --samples 0``, extracted core, each corner at its own
+temperature).
+
+.. list-table:: Electrode drift, mV/s at the electrode
+   :header-rows: 1
+
+   * - Corner
+     - Upward, corner falls to 0.1 Hz
+     - Upward, channel saturates
+     - Downward, corner rises to 1 Hz
+     - Downward, OUT reaches 2.6 V
+DRIFT_ROWS
+The corner stays within 0.1 to 1 Hz for drifts between the two corner columns, so the narrowest
+range, at ss_cold, sets what the recording system may allow. A drift restoration that works
+both ways is not built, for the reasons in Design review (D3).
 
 Performance
 -----------

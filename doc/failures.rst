@@ -77,6 +77,13 @@ Sequencer bench stalls at a clock edge
    because their floating nodes at a gmin of 1e-16 had no defined voltage. The followers are
    now biased, and the bench holds its step at 1 ns.
 
+Model's block runs lost their operating point
+   After the settle timer was added, the model bench's runs with currents injected into INN found
+   no operating point at their tight current tolerance (abstol 1e-17). The timer's capacitor had
+   its PLUS plate on T, a node that only femtoamperes charge, and the model's 55 mohm series
+   resistor on PLUS leaves femtoamperes of round-off in KCL there, as it did on INN before. T now
+   takes the MINUS plate, in the schematic and the layout.
+
 Whole front end
 ---------------
 
@@ -405,3 +412,15 @@ A starved bias loop has no operating point
    the corner had left its row, and once the sink's return came within about 0.1 V of VG the
    operating point failed and the run failed with it. Each sweep now stops once the corner has
    left both its 5 % band and its row.
+
+Femtoampere sweep past its stop value
+   The drift bench swept a current source into INN from zero to 0.8 IF0, and ngspice went on
+   past the stop value until the operating point failed near IF0. The sweep is now of a voltage
+   source in volts that drives a transconductance of 1 fA/V, which stops where it should.
+
+Conductance of M1 lost in the tolerances
+   The drift bench first took M1's conductance as the slope of OUT - INN between sweep points,
+   which scattered by 20 % at the default current tolerance. Tightening abstol to 1e-17 made the
+   operating point fail when INN and OUT were held. The bench now fits M1's law to the whole
+   sweep (rombo/drift.py), whose rms error is under 0.1 fA, and scales the corner at rest by
+   the fitted conductance.

@@ -246,21 +246,21 @@ rect m5 [expr {[spine_x SA] - 1.0}] [expr {$cy + 13.8}] [expr {[spine_x SA] + 1.
 via via4 [spine_x SA] [expr {$cy + 14.2}]
 lappend spine_y(SA) [expr {$cy + 14.2}]
 
-# hold capacitor on T beside the spines, bottom plate on VSS
+# hold capacitor on T beside the spines, bottom plate on T
 set cxt 200
 set cyt 20
 box values $cxt $cyt $cxt $cyt
 getcell rf_bias_cap_t child 0 0
 identify xct
-rect m5 [expr {$cxt + 2.0}] [expr {$cyt - 2.0}] [expr {[spine_x VSS] + 0.5}] [expr {$cyt - 1.0}]
-via via4 [spine_x VSS] [expr {$cyt - 1.5}]
-lappend spine_y(VSS) [expr {$cyt - 1.5}]
+rect m5 [expr {$cxt + 2.0}] [expr {$cyt - 2.0}] [expr {[spine_x T] + 0.5}] [expr {$cyt - 1.0}]
+via via4 [spine_x T] [expr {$cyt - 1.5}]
+lappend spine_y(T) [expr {$cyt - 1.5}]
 set ytt [expr {$cyt + 0.8}]
-rect m6 [expr {$cxt - 1.5}] [expr {$cyt - 0.8}] [expr {[spine_x T] + 1.0}] [expr {$cyt + 1.5}]
-via via5 [spine_x T] $ytt 0.4
-rect m5 [expr {[spine_x T] - 0.6}] [expr {$ytt - 0.6}] [expr {[spine_x T] + 0.6}] [expr {$ytt + 0.6}]
-via via4 [spine_x T] $ytt
-lappend spine_y(T) $ytt
+rect m6 [expr {$cxt - 1.5}] [expr {$cyt - 0.8}] [expr {[spine_x VSS] + 1.0}] [expr {$cyt + 1.5}]
+via via5 [spine_x VSS] $ytt 0.4
+rect m5 [expr {[spine_x VSS] - 0.6}] [expr {$ytt - 0.6}] [expr {[spine_x VSS] + 0.6}] [expr {$ytt + 0.6}]
+via via4 [spine_x VSS] $ytt
+lappend spine_y(VSS) $ytt
 
 # power-up flag capacitor on F, bottom plate on VDDA, both taken to their spines on metal3
 set cxf 184
