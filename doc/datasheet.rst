@@ -479,7 +479,22 @@ temperature).
      - Upward, channel saturates
      - Downward, corner rises to 1 Hz
      - Downward, OUT reaches 2.6 V
-DRIFT_ROWS
+   * - tt, 37 C
+     - 0.20
+     - 0.29
+     - 0.54
+     - 518
+   * - ss_cold, 0 C
+     - 0.047
+     - 0.12
+     - 0.62
+     - 582
+   * - ff_hot, 50 C
+     - 0.44
+     - 0.52
+     - 0.33
+     - 741
+
 The corner stays within 0.1 to 1 Hz for drifts between the two corner columns, so the narrowest
 range, at ss_cold, sets what the recording system may allow. A drift restoration that works
 both ways is not built, for the reasons in Design review (D3).

@@ -281,9 +281,9 @@ BENCH --corner CORNER`` on the extracted rf_amp and rf_bias, with rf_follow from
        bias loop, which adds its noise and its junctions to the tera-ohm node and a second
        IF0 to the corner's spread.
      - drift (design bench), at tt, ss_cold and ff_hot
-     - stated: the corner leaves 0.1 Hz at an upward drift of 0.20, 0.048 and 0.44 mV/s and
+     - stated: the corner leaves 0.1 Hz at an upward drift of 0.20, 0.047 and 0.44 mV/s and
        the channel saturates at 0.29, 0.12 and 0.52 mV/s (tt, ss_cold, ff_hot, extracted);
-       downward, the corner passes 1 Hz at 0.54, 0.60 and 0.33 mV/s.
+       downward, the corner passes 1 Hz at 0.54, 0.62 and 0.33 mV/s.
    * - D4
      - The dummy XSWD, with drain and source on INN, was extracted with all of INN's metal1 as
        a junction (34.4 um2).

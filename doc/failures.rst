@@ -78,11 +78,14 @@ Sequencer bench stalls at a clock edge
    now biased, and the bench holds its step at 1 ns.
 
 Model's block runs lost their operating point
-   After the settle timer was added, the model bench's runs with currents injected into INN found
-   no operating point at their tight current tolerance (abstol 1e-17). The timer's capacitor had
-   its PLUS plate on T, a node that only femtoamperes charge, and the model's 55 mohm series
-   resistor on PLUS leaves femtoamperes of round-off in KCL there, as it did on INN before. T now
-   takes the MINUS plate, in the schematic and the layout.
+   After the settle timer and the input switch were added, the model bench's runs with
+   currents injected into INN found no operating point at their tight current tolerance
+   (abstol 1e-17) on the extracted channel, while the schematic converged. The timer's
+   capacitor also had its PLUS plate on T, a node that only femtoamperes charge, where the
+   model's 55 mohm series resistor on PLUS leaves femtoamperes of round-off in KCL, as it did on
+   INN before; T now takes the MINUS plate, in the schematic and the layout. That alone did not
+   bring the operating point back. Newton's iteration limit for the operating point
+   (itl1) is now 1000 in those runs, which converges with no gmin or source stepping.
 
 Whole front end
 ---------------
