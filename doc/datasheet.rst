@@ -241,7 +241,8 @@ The capacitance that VCM's driver sees comes from the ground_coupling bench, whi
 against VCM on the extracted channel and reads the current of VCM's source into one channel and
 into the bias loop. Most of a channel's share is the junction of the n-well on VCM under C1,
 which keeps C1's bottom plates off the substrate (Virtual ground on the substrate, Design
-failures). Four and sixteen channels are the bias loop's share plus four or sixteen channels'.
+failures). Four and sixteen channels are the bias loop's share plus four or sixteen channels'. The figures
+come from the sign-off run of .ci/run (ground_coupling, extracted core, one channel).
 
 .. list-table:: Load on VCM, capacitance to VSS at 1 kHz
    :header-rows: 1
@@ -252,20 +253,20 @@ failures). Four and sixteen channels are the bias loop's share plus four or sixt
      - Four channels
      - Sixteen channels
    * - tt
-     - VCM_TT_1 pF
-     - VCM_TT_B pF
-     - VCM_TT_4 pF
-     - VCM_TT_16 pF
+     - 1.42 pF
+     - 0.14 pF
+     - 5.8 pF
+     - 22.8 pF
    * - ss_cold
-     - VCM_SS_1 pF
-     - VCM_SS_B pF
-     - VCM_SS_4 pF
-     - VCM_SS_16 pF
+     - 1.38 pF
+     - 0.13 pF
+     - 5.7 pF
+     - 22.3 pF
    * - ff_hot
-     - VCM_FF_1 pF
-     - VCM_FF_B pF
-     - VCM_FF_4 pF
-     - VCM_FF_16 pF
+     - 1.41 pF
+     - 0.14 pF
+     - 5.8 pF
+     - 22.7 pF
 
 Every channel's signal current through C1 returns through the reference electrode, so the
 reference electrode's impedance sets a crosstalk between channels that no on-chip bench sees.

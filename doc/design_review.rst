@@ -304,10 +304,13 @@ BENCH --corner CORNER`` on the extracted rf_amp and rf_bias, with rf_follow from
      - SETP ran beside VBNC in rf_bias (11.6 fF), and amp_ac's tenfold-gmin shift of the corner
        reached 1.18 % at tt and 5.08 % in one mismatch sample at 0 C.
      - minor
-     - The settle logic has its own row and spine group, away from the bias lines. The gmin
-       shift came from XSWD's extracted junction on INN (D4), which is gone.
+     - The settle logic has its own row and spine group, away from the bias lines. XSWD's
+       extracted junction on INN (D4), which moved the corner with gmin, is gone.
      - extracted netlist; amp_ac hp_gmin_pct at every corner and mismatch sample
-     - fixed: SETP 0.04 fF and SETN 0.06 fF to VBNC. hp_gmin_pct GMIN_STATE
+     - routing fixed: SETP 0.04 fF and SETN 0.06 fF to VBNC. The gmin shift is still open: at the nominal
+       corners it is under 1 % (0.09 to 0.92 %), but 28 of the 108 runs of amp_ac in the
+       sign-off run, mismatch samples included, exceed 1 %, up to 4.30 % (ss_cold, 0 C, one
+       sample). Its cause in those samples is not found.
    * - P2
      - Ground coupling and crosstalk depend on where the tissue is held. Behind a 1.5 nF
        reference electrode the input pairs' and the shield's capacitance on VCM divide VSS
@@ -447,7 +450,8 @@ not included.
 INN carries 40 times its estimate, mostly the Metal5 bottom plates of C1 over their n-well on
 VCM (224 fF) and the input gates' wiring over the isolated p-well on TAIL (223 fF). Before
 D2 was mended, 439 fF of it went to VSS. It is 1.5 % of C1, costs 0.05 dB of gain and adds
-about 1.5 % to the input-referred noise (4.84 uV on the schematic, 4.96 uV extracted, tt).
+about 1.5 % to the input-referred noise. The noise itself rose with the mend, from 4.39 to
+4.96 uV (tt, extracted), because the input pair's body now sits on its source (D2).
 
 Headroom at typical
 -------------------

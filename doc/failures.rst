@@ -84,8 +84,11 @@ Model's block runs lost their operating point
    capacitor also had its PLUS plate on T, a node that only femtoamperes charge, where the
    model's 55 mohm series resistor on PLUS leaves femtoamperes of round-off in KCL, as it did on
    INN before; T now takes the MINUS plate, in the schematic and the layout. That alone did not
-   bring the operating point back. Newton's iteration limit for the operating point
-   (itl1) is now 1000 in those runs, which converges with no gmin or source stepping.
+   bring the operating point back. The injection runs now allow 1000 Newton iterations for an
+   operating point (itl1), which converges with no gmin or source stepping at tt and ss_cold.
+   The OTA swing run at ff_hot met the same fallback at a DC sweep point and allows 500
+   iterations there (itl2). Raising both limits in every block run made the model bench run past
+   its 10 minutes at ss_cold and ff_hot, so it was not kept.
 
 Whole front end
 ---------------

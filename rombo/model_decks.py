@@ -148,6 +148,8 @@ def swing_deck(header, netlist, table):
 .control
 set num_threads=1
 optran 1 1 1 0 0 0
+* at ff_hot a sweep point fell to gmin and source stepping with the default 50 iterations
+option itl2=500
 dc vinn 2.39 2.41 10u
 set wr_singlescale
 set wr_vecnames
@@ -193,9 +195,9 @@ def injection_deck(header, netlist, currents_fa, settle="0", prefix="m1", tight=
     V(INN) - VCM is printed as well."""
     lines = [".control", "set num_threads=1", "optran 1 1 1 0 0 0"]
     if tight:
-        lines += ["* INN carries femtoamperes, so the current and voltage tolerances are tightened. At these",
-                  "* tolerances the extracted channel with its settle switches needed more than the default",
-                  "* 100 Newton iterations, and without them the operating point fell to gmin and source stepping.",
+        lines += ["* INN carries femtoamperes, so the current and voltage tolerances are tightened. The",
+                  "* extracted channel with its settle switches then needs more than the default 100 Newton",
+                  "* iterations, and without them the operating point fell to gmin and source stepping.",
                   "option abstol=1e-17 vntol=1e-10 itl1=1000"]
     for index, current in enumerate(currents_fa):
         amps = current * 1e-15

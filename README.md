@@ -59,14 +59,14 @@ with its least, typical and greatest value in each view.
 
 | Row | Limit | Schematic, tt | Extracted, tt | Extracted, ss_cold | Extracted, ff_hot | Model, tt / ss_cold / ff_hot | Bench |
 |---|---|---|---|---|---|---|---|
-| Midband gain | 45 to 47 dB | 45.91 dB | 45.86 dB | 45.84 dB | 45.87 dB | 45.80 / 45.78 / 45.80 dB | amp_ac, model |
-| Model gain against the transistors | at most 0.3 dB | | | | | 0.061 / 0.056 / 0.063 dB | model |
+| Midband gain | 45 to 47 dB | 45.91 dB | 45.86 dB | 45.84 dB | 45.87 dB | 45.80 dB at tt (chk_model run) | amp_ac, model |
+| Model gain against the transistors | at most 0.3 dB | | | | | 0.060 dB at tt (chk_model run) | model |
 | Midband gain, drawn core configuration | 45 to 47 dB | | 45.86 dB | 45.84 dB | 45.87 dB | | amp_ac |
-| High-pass corner, 0 / 37 / 50 C | 0.1 to 1 Hz | 0.344 Hz at 37 C | 0.298 / 0.343 / 0.332 Hz | 0.162 / 0.195 / 0.181 Hz | 0.550 / 0.616 / 0.609 Hz | 0.334 / 0.157 / 0.601 Hz at the corner's temperature | amp_ac, model |
-| High-pass corner, 16 mismatch samples at 0 and 50 C | 0.1 to 1 Hz | | | lowest 0.138 Hz (0 C) | highest 0.691 Hz (50 C) | | amp_ac |
-| Low-pass corner | at least 7.5 kHz | 10.17 kHz | 10.00 kHz | 8.98 kHz | 11.24 kHz | | amp_ac |
-| Input-referred noise, 1 Hz to 10 kHz (estimate from .noise) | at most 6 uV | 4.33 uV | 4.39 uV | 4.18 uV | 4.42 uV | | amp_noise |
-| Output error 1.5 us after a channel switch | at most 0.5 mV | 0.0039 mV | 0.0054 mV | 0.0064 mV | 0.0040 mV | | frontend_tran |
+| High-pass corner, 0 / 37 / 50 C | 0.1 to 1 Hz | 0.344 Hz at 37 C | 0.302 / 0.343 / 0.335 Hz | 0.164 / 0.194 / 0.181 Hz | 0.549 / 0.617 / 0.609 Hz | 0.336 Hz at tt (chk_model run) | amp_ac, model |
+| High-pass corner, 16 mismatch samples at 0 and 50 C | 0.1 to 1 Hz | | | lowest 0.136 Hz (0 C) | highest 0.654 Hz (50 C) | | amp_ac |
+| Low-pass corner | at least 7.5 kHz | 10.17 kHz | 9.33 kHz | 8.45 kHz | 10.43 kHz | | amp_ac |
+| Input-referred noise, 1 Hz to 10 kHz (estimate from .noise) | at most 6 uV | 4.33 uV | 4.96 uV | 4.61 uV | 5.08 uV | | amp_noise |
+| Output error 1.5 us after a channel switch | at most 0.5 mV | 0.0039 mV | 0.0045 mV | 0.0132 mV | 0.0051 mV | | frontend_tran |
 | Slots carrying their own channel, two frames | 8 | 8 | 8 | 8 | 8 | | frontend_tran |
 | Smallest step between adjacent channels at AOUT | at least 1 V | 1.115 V | 1.106 V | 1.104 V | 1.107 V | | frontend_tran |
 | Supply power, both supplies | at most 1.3 mW | 0.507 mW | 0.507 mW | | | | frontend_tran |
@@ -74,11 +74,12 @@ with its least, typical and greatest value in each view.
 | Bias loop phase margin | at least 60 deg | 75.6 deg | 70.5 deg | 78.0 deg | 63.6 deg | | bias_stb |
 | Buffer phase margin into 10 pF | at least 60 deg | 79.6 deg | 79.6 deg | 88.6 deg | 70.7 deg | | buf_stb |
 | Bias start-up, M1 gate within 1 mV, four real M1 chains | at most 100 ms | | 3.12 ms | 2.86 ms | 3.21 ms | | bias_start |
-| Largest offset across M1 over 200 ms after the settle switches open, from zero supplies, 0 / 37 / 50 C | at most 1 mV | | 0.123 / 0.112 / 0.107 mV | 0.093 / 0.084 / 0.081 mV | 0.146 / 0.130 / 0.124 mV | | chan_start |
+| Largest offset across M1 over 200 ms after the settle switches open, from zero supplies, 0 / 37 / 50 C | at most 1 mV | | 0.124 / 0.112 / 0.108 mV | 0.094 / 0.085 / 0.082 mV | 0.150 / 0.133 / 0.126 mV | | chan_start |
 | Largest offset across M1 over 200 ms after the settle switches open, after a +/-10 mV input step and a 20 ms SETTLE pulse | at most 1 mV | | 0.113 mV | 0.096 mV | 0.121 mV | | overload_settle |
-| Sigma of the IR copy into N, 16 samples | at most 1.5 % | | 0.36 % | 0.38 % | 0.36 % | | hp_sensitivity |
-| Noise, stretch | at most 4 uV | 4.33 uV, missed | 4.39 uV, missed | 4.18 uV, missed | 4.42 uV, missed | | amp_noise |
-| High-pass corner within a ratio of 3, stretch | 0.183 to 0.548 Hz | | met | missed (0.160 Hz) | missed (0.613 Hz) | | amp_ac |
+| Sigma of the IR copy into N, 16 samples | at most 1.5 % | | 0.62 % | 0.67 % | 0.61 % | | hp_sensitivity |
+| Noise, stretch | at most 4 uV | 4.33 uV, missed | 4.96 uV, missed | 4.61 uV, missed | 5.08 uV, missed | | amp_noise |
+| High-pass corner within a ratio of 3, stretch | 0.183 to 0.548 Hz | | met | missed (0.164 Hz) | missed (0.617 Hz) | | amp_ac |
+| VSS against VCM at 1 kHz, referred to the input | at most -40 dB | | -47.1 dB | -47.9 dB | -46.3 dB | | ground_coupling |
 
 The extracted figures of chan_start, overload_settle, bias_start, bias_stb and the high-pass
 corner come from `signoff sim signoff/rombo_front.toml BENCH --corner CORNER` of each bench on the
@@ -107,15 +108,17 @@ can't meet (15 markers, printed as layout_density_markers); they belong to the c
 
 | Configuration | Holds | Verdict of the last run |
 |---|---|---|
-| signoff/rombo_front.toml | the whole front end, every row of the specification | SIGNOFF OPEN, with chan_start on signoff/pending |
-| signoff/rombo_front_core.toml | the drawn rf_amp and rf_bias: DRC, LVS, extraction and core_gain | SIGNOFF PASS |
+| signoff/rombo_front.toml | the whole front end, every row of the specification | SIGNOFF FAIL in the last clean-clone run, on the model bench at ff_hot and the fault m2_ten_units that rests on it; every other row met |
+| signoff/rombo_front_core.toml | the drawn rf_amp and rf_bias: DRC, LVS, extraction and core_gain | not reached in that run, which stopped after the first configuration; DRC, LVS and extraction pass in `signoff run --only drc,lvs,pex` |
 
-Both verdicts are the last lines that `signoff run` printed in the last run of .ci/run on a clean
-clone with an empty HOME, the run made for the review of the drawn core. Only
-SIGNOFF PASS is signed off, so the front end is not signed off while chan_start stands open.
+Both verdicts come from the last run of .ci/run on a clean clone with an empty HOME, before the
+model bench's operating points were mended (Model's block runs lost their operating point,
+Design failures). The schematic column was not rerun after the isolbox and the settle timer,
+and still shows the circuit before them. Only SIGNOFF PASS is signed off.
 
 The crossings of MOS, passive, supply and temperature corners that the sign-off corners leave out
-are in doc/crossings.rst, from `make crossings`. Multi-second records of the high-pass corner and of
+are in doc/crossings.rst, from `make crossings`, which was not rerun after the isolbox and the
+settle timer. Multi-second records of the high-pass corner and of
 the overload recovery use the model and are in doc/model_records.rst, from `make model-records`.
 The plot below is AOUT's sample capacitor over the two measured frames of frontend_tran at tt
 (`make doc-frame`).
