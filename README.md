@@ -114,7 +114,8 @@ can't meet (15 markers, printed as layout_density_markers); they belong to the c
 Both verdicts come from the last run of .ci/run on a clean clone with an empty HOME, before the
 model bench's operating points were mended (Model's block runs lost their operating point,
 Design failures). The schematic column was not rerun after the isolbox and the settle timer,
-and still shows the circuit before them. Only SIGNOFF PASS is signed off.
+and still shows the circuit before them. The model's rows and the fault m2_ten_units that rests on them stand in signoff/pending, with
+their reason. Only SIGNOFF PASS is signed off.
 
 The crossings of MOS, passive, supply and temperature corners that the sign-off corners leave out
 are in doc/crossings.rst, from `make crossings`, which was not rerun after the isolbox and the
