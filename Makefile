@@ -5,7 +5,8 @@ JOBS ?= 2
 FRONTEND_OUT := build/signoff/frontend
 FRONTEND_RUNS := $(FRONTEND_OUT)/spec/frontend_tran
 
-.PHONY: all build layout frontend test bench signoff crossings hp-terms seq-flow model-records datasheet-runs datasheet
+.PHONY: all build layout frontend test bench signoff results check-results crossings hp-terms seq-flow model-records
+.PHONY: datasheet-runs datasheet
 .PHONY: doc-plots doc-frame doc-curves doc-layout doc-timing clean
 
 all: build
@@ -41,6 +42,13 @@ signoff: build
 	signoff run $(SIGNOFF_CONFIG)
 	signoff run $(CORE_CONFIG)
 
+# README's results, doc/datasheet_figures.rst and the bench figures, from the runs of `make signoff`
+results:
+	python3 -m rombo.results --write
+
+check-results:
+	python3 -m rombo.results --check
+
 # shortest bench of each block at the crossings, outside CI; writes doc/crossings.rst
 crossings: build
 	python3 scripts/crossings.py
@@ -68,11 +76,9 @@ seq-flow:
 $(SEQ_GDS): rtl/rf_seq.sv $(wildcard flow/rf_seq/*)
 	python3 scripts/seq_flow.py
 
-# datasheet table, from `make signoff` and the schematic runs below
+# schematic column of the datasheet, from the schematic runs below, outside CI
 DATASHEET_BENCHES = $(shell python3 -m rombo.datasheet --deck-benches $(SIGNOFF_CONFIG))
 SIGNOFF_SPEC := build/signoff/rombo_front/spec
-EXTRACTED_VALUES := $(SIGNOFF_SPEC)/values.csv
-CORE_VALUES := build/signoff/rombo_front_core/spec/values.csv
 
 datasheet-runs: build
 	for bench in $(DATASHEET_BENCHES); do \
@@ -80,11 +86,10 @@ datasheet-runs: build
 	done
 
 datasheet:
-	python3 -m rombo.datasheet \
-		--config $(SIGNOFF_CONFIG) --view extracted $(EXTRACTED_VALUES) \
+	python3 -m rombo.datasheet --commit "$$(git rev-parse --short HEAD)" \
+		--config $(SIGNOFF_CONFIG) \
 		--view schematic $(foreach bench,$(DATASHEET_BENCHES),build/signoff/datasheet.schematic.$(bench)/spec/values.csv) \
-		--config $(CORE_CONFIG) --view extracted $(CORE_VALUES) \
-		-o doc/datasheet_figures.rst
+		-o doc/datasheet_schematic.rst
 
 # committed pictures under doc/, each group from the runs it needs
 doc-plots: doc-frame doc-curves doc-layout doc-timing

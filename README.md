@@ -47,84 +47,39 @@ IN2..IN4 ─────► three more channels, the same ─┘            └�
 
 ## Results
 
-Figures at tt (3.3 V, 1.2 V, 37 C), ss_cold (3.0 V, 1.08 V, 0 C, wcs passives) and ff_hot
-(3.6 V, 1.32 V, 50 C, bcs passives). The extracted columns come from `signoff run
-signoff/rombo_front.toml` in .ci/run on a clean clone, which simulates rf_amp and rf_bias from
-their extracted layouts (capacitance only) and rf_follow, rf_buf and rf_seq from their
-netlists. The schematic column comes from `signoff sim signoff/rombo_front.toml BENCH --corner
-tt --schematic`. The model column is the real-number model of model/, with its parameters fitted
-at each corner on the extracted core by the bench model in the same run. The drawn core's own
-row comes from `signoff run signoff/rombo_front_core.toml`. doc/datasheet.rst gives every row
-with its least, typical and greatest value in each view.
+The tables below are made by `make results` from the runs of `signoff run` on both
+configurations, the same runs that .ci/run makes on a clean clone. .ci/run remakes them after
+its sign-off and fails when they differ from this text, so they always describe the circuit of
+the commit. In those runs rf_amp and rf_bias are simulated from their extracted layouts
+(capacitance only) and rf_follow, rf_buf and rf_seq from their netlists. signoff marks such a
+row "met on the schematic" because part of its deck is schematic. Model rows come from the
+real-number model of model/, its parameters fitted on the extracted core at the same corner.
+The sequencer's rows hold at one corner, because its benches simulate or time their own: seq_bench
+and seq_reset run in Icarus on the RTL and on the gate-level netlist, and seq_flow takes
+rtl/rf_seq.sv through the kit's stock OpenROAD flow and times the routed block with the slow and
+the fast Liberty, each with a 5 % derate. doc/datasheet_figures.rst, made by the same target,
+gives the least, typical and greatest of every row and the figures that the benches print beside
+their rows (power and supply currents at every corner, AOUT's levels, VDDA's rejection, the
+switch hold after SETTLE).
 
-| Row | Limit | Schematic, tt | Extracted, tt | Extracted, ss_cold | Extracted, ff_hot | Model, tt / ss_cold / ff_hot | Bench |
-|---|---|---|---|---|---|---|---|
-| Midband gain | 45 to 47 dB | 45.91 dB | 45.86 dB | 45.84 dB | 45.87 dB | 45.80 dB at tt (chk_model run) | amp_ac, model |
-| Model gain against the transistors | at most 0.3 dB | | | | | 0.060 dB at tt (chk_model run) | model |
-| Midband gain, drawn core configuration | 45 to 47 dB | | 45.86 dB | 45.84 dB | 45.87 dB | | amp_ac |
-| High-pass corner, 0 / 37 / 50 C | 0.1 to 1 Hz | 0.344 Hz at 37 C | 0.302 / 0.343 / 0.335 Hz | 0.164 / 0.194 / 0.181 Hz | 0.549 / 0.617 / 0.609 Hz | 0.336 Hz at tt (chk_model run) | amp_ac, model |
-| High-pass corner, 16 mismatch samples at 0 and 50 C | 0.1 to 1 Hz | | | lowest 0.136 Hz (0 C) | highest 0.654 Hz (50 C) | | amp_ac |
-| Low-pass corner | at least 7.5 kHz | 10.17 kHz | 9.33 kHz | 8.45 kHz | 10.43 kHz | | amp_ac |
-| Input-referred noise, 1 Hz to 10 kHz (estimate from .noise) | at most 6 uV | 4.33 uV | 4.96 uV | 4.61 uV | 5.08 uV | | amp_noise |
-| Output error 1.5 us after a channel switch | at most 0.5 mV | 0.0039 mV | 0.0045 mV | 0.0132 mV | 0.0051 mV | | frontend_tran |
-| Slots carrying their own channel, two frames | 8 | 8 | 8 | 8 | 8 | | frontend_tran |
-| Smallest step between adjacent channels at AOUT | at least 1 V | 1.115 V | 1.106 V | 1.104 V | 1.107 V | | frontend_tran |
-| Supply power, both supplies | at most 1.3 mW | 0.507 mW | 0.507 mW | | | | frontend_tran |
-| Channel loop phase margin | at least 60 deg | 91.3 deg | 91.4 deg | 91.4 deg | 91.4 deg | | amp_stb |
-| Bias loop phase margin | at least 60 deg | 75.6 deg | 70.5 deg | 78.0 deg | 63.6 deg | | bias_stb |
-| Buffer phase margin into 10 pF | at least 60 deg | 79.6 deg | 79.6 deg | 88.6 deg | 70.7 deg | | buf_stb |
-| Bias start-up, M1 gate within 1 mV, four real M1 chains | at most 100 ms | | 3.12 ms | 2.86 ms | 3.21 ms | | bias_start |
-| Largest offset across M1 over 200 ms after the settle switches open, from zero supplies, 0 / 37 / 50 C | at most 1 mV | | 0.124 / 0.112 / 0.108 mV | 0.094 / 0.085 / 0.082 mV | 0.150 / 0.133 / 0.126 mV | | chan_start |
-| Largest offset across M1 over 200 ms after the settle switches open, after a +/-10 mV input step and a 20 ms SETTLE pulse | at most 1 mV | | 0.113 mV | 0.096 mV | 0.121 mV | | overload_settle |
-| Sigma of the IR copy into N, 16 samples | at most 1.5 % | | 0.62 % | 0.67 % | 0.61 % | | hp_sensitivity |
-| Noise, stretch | at most 4 uV | 4.33 uV, missed | 4.96 uV, missed | 4.61 uV, missed | 5.08 uV, missed | | amp_noise |
-| High-pass corner within a ratio of 3, stretch | 0.183 to 0.548 Hz | | met | missed (0.164 Hz) | missed (0.617 Hz) | | amp_ac |
-| VSS against VCM at 1 kHz, referred to the input | at most -40 dB | | -47.1 dB | -47.9 dB | -46.3 dB | | ground_coupling |
+<!-- results: made by `make results` from the sign-off run; edit rombo/results.py, not this block -->
+<!-- end of results -->
 
-The extracted figures of chan_start, overload_settle, bias_start, bias_stb and the high-pass
-corner come from `signoff sim signoff/rombo_front.toml BENCH --corner CORNER` of each bench on the
-present drawn core, and the rest from the earlier clean-clone run. The bias loop's phase margin
-with four real M1 chains on VG equals the figure with the benches' 1/40 um stand-ins (70.463
-against 70.464 deg at tt, 63.642 deg at ff_hot, extracted).
-
-The sequencer's rows hold at one corner, because its benches time or simulate their own
-corners. seq_bench and seq_reset run in Icarus on the RTL and on the synthesised gate-level
-netlist, and seq_flow takes rtl/rf_seq.sv through the kit's stock OpenROAD flow and times the
-routed block once with the slow and once with the fast Liberty, each with a 5 % derate.
-
-| Row | Limit | Figure | Bench |
-|---|---|---|---|
-| Failures of the self-checking bench against its reference model | 0 | 0 | seq_bench |
-| Unknown outputs after reset | 0 | 0 | seq_reset |
-| Worst setup slack, slow and fast corners | at least 0 ns | 1237.8 ns (slow) | seq_flow |
-| Worst hold slack, slow and fast corners | at least 0 ns | 0.128 ns (fast) | seq_flow |
-| Routing, antenna and layout-rule violations | 0 | 0 | seq_flow |
-
-The routed sequencer has 30 cells on a 90.72 by 96.39 um die. seq_flow counts every marker of the
-kit's KLayout deck except the chip-level density and coverage rules, which a block without fill
-can't meet (15 markers, printed as layout_density_markers); they belong to the chip's fill.
-
-## Sign-off verdicts
-
-| Configuration | Holds | Verdict of the last run |
-|---|---|---|
-| signoff/rombo_front.toml | the whole front end, every row of the specification | SIGNOFF FAIL in the last clean-clone run, on the model bench at ff_hot and the fault m2_ten_units that rests on it; every other row met |
-| signoff/rombo_front_core.toml | the drawn rf_amp and rf_bias: DRC, LVS, extraction and core_gain | not reached in that run, which stopped after the first configuration; DRC, LVS and extraction pass in `signoff run --only drc,lvs,pex` |
-
-Both verdicts come from the last run of .ci/run on a clean clone with an empty HOME, before the
-model bench's operating points were mended (Model's block runs lost their operating point,
-Design failures). The schematic column was not rerun after the isolbox and the settle timer,
-and still shows the circuit before them. The model's rows and the fault m2_ten_units that rests on them stand in signoff/pending, with
-their reason. Only SIGNOFF PASS is signed off.
-
-The crossings of MOS, passive, supply and temperature corners that the sign-off corners leave out
-are in doc/crossings.rst, from `make crossings`, which was not rerun after the isolbox and the
-settle timer. Multi-second records of the high-pass corner and of
-the overload recovery use the model and are in doc/model_records.rst, from `make model-records`.
-The plot below is AOUT's sample capacitor over the two measured frames of frontend_tran at tt
-(`make doc-frame`).
+The release verdict, `signoff run --release` on both configurations, is given under Sign-off
+below. Figures that CI does not make are kept apart, each naming the make target and commit
+that made it: the schematic column of every row (doc/datasheet_schematic.rst, `make
+datasheet-runs datasheet`), the crossings of MOS, passive, supply and temperature corners
+(doc/crossings.rst, `make crossings`), the terms of the high-pass corner's spread
+(doc/hp_terms.rst, `make hp-terms`), and the model's multi-second records of the high-pass
+corner and of the overload recovery (doc/model_records.rst, `make model-records`). The plot below
+is AOUT's sample capacitor over the two measured frames of frontend_tran at tt (`make
+doc-frame`).
 
 ![AOUT over two frames](doc/aout_frame.png)
+
+## Sign-off
+
+RELEASE_TEXT
 
 ## Commands
 
