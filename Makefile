@@ -112,7 +112,8 @@ doc-layout: layout $(SEQ_GDS)
 	python3 scripts/layout_png.py build/layout/rf_amp.gds --netlist cells/rf_amp.spice -o doc/rf_amp_layout.png
 	python3 scripts/layout_png.py build/layout/rf_bias.gds --netlist cells/rf_bias.spice --inches 6.5 -o doc/rf_bias_layout.png
 	python3 scripts/layout_png.py $(SEQ_GDS) --layers $(FLOW_HOME)/platforms/ihp-sg13g2/sg13g2.lyp \
-		--hide 126 --hide 134 -o doc/rf_seq_layout.png
+		--hide 126 --hide 134 --rename 'sel[0]=SEL1' --rename 'sel[1]=SEL2' \
+		--rename 'sel[2]=SEL3' --rename 'sel[3]=SEL4' --rename clk=CLK --rename rst_n=RST_N --rename sync=SYNC -o doc/rf_seq_layout.png
 
 # power-up and SETTLE timing
 doc-timing:

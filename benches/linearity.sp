@@ -163,7 +163,9 @@ else
   echo "error: no downward step reached 1 % gain error at OUT"
 end
 if aout_down_step_mv > 0
+  let aout_down_swing_v = aout_gain_small*aout_down_step_mv/1000
   echo "aout_down_step_mv = $&aout_down_step_mv"
+  echo "aout_down_swing_v = $&aout_down_swing_v"
 else
   echo "error: no downward step reached 1 % gain error at AOUT"
 end

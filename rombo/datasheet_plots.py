@@ -63,13 +63,22 @@ def gain_phase(spec, picture):
 
 
 def noise_density(spec, picture):
-    figure, axes = plt.subplots(figsize=(6.5, 3.2))
-    for corner in CORNERS:
-        data = table(spec, "amp_noise", corner, "amp_noise.txt")
+    # tt and ff_hot lie within a few percent of each other, so a second panel gives each corner
+    # against tt
+    figure, (axes, ratio) = plt.subplots(2, 1, sharex=True, figsize=(6.5, 4.6), height_ratios=[2, 1])
+    spectra = {corner: table(spec, "amp_noise", corner, "amp_noise.txt") for corner in CORNERS}
+    typical = spectra["tt"]
+    for corner, data in spectra.items():
+        if not np.array_equal(data["frequency"], typical["frequency"]):
+            raise RunError(f"amp_noise at {corner} has other frequencies than at tt")
         axes.loglog(data["frequency"], 1e9 * data["inoise_spectrum"], **style(corner))
-    axes.set_xlabel("frequency (Hz)")
+        ratio.semilogx(data["frequency"], 100 * (data["inoise_spectrum"] / typical["inoise_spectrum"] - 1),
+                       **style(corner))
     axes.set_ylabel("input-referred (nV/rtHz)")
     axes.grid(alpha=0.3, which="both")
+    ratio.set_ylabel("against tt (%)")
+    ratio.set_xlabel("frequency (Hz)")
+    ratio.grid(alpha=0.3, which="both")
     legend_above(figure, axes)
     figure.savefig(picture, dpi=100)
     plt.close(figure)

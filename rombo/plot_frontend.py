@@ -21,7 +21,7 @@ def main(table, picture):
     inside = (t >= start - 0.5e-6) & (t <= stop + 0.5e-6)
     micro = (t[inside] - start) * 1e6
 
-    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(7.5, 4.5), height_ratios=[3, 1])
+    figure, (top, clock, sync) = plt.subplots(3, 1, sharex=True, figsize=(7.5, 5.0), height_ratios=[3, 1, 1])
     # the ADC's sampling window, from the settling time to the slot's last edge
     for first, last in zip(edges[WARMUP_SLOTS:WARMUP_SLOTS + MEASURED_SLOTS],
                            edges[WARMUP_SLOTS + 1:WARMUP_SLOTS + MEASURED_SLOTS + 1]):
@@ -32,14 +32,13 @@ def main(table, picture):
         top.plot(micro, data[f"out{k}"][inside], lw=0.9, ls=line, label=f"OUT{k}")
     top.set_ylabel("V")
     top.grid(alpha=0.3)
-    bottom.plot(micro, data["clk"][inside], lw=0.8, label="CLK")
-    bottom.plot(micro, data["sync"][inside], lw=1.2, ls="--", label="SYNC")
-    bottom.set_xlabel("time from the first measured slot (us)")
-    bottom.set_ylabel("V")
-    bottom.grid(alpha=0.3)
-    # legends beside the axes, clear of the traces
+    for axes, name in ((clock, "clk"), (sync, "sync")):
+        axes.plot(micro, data[name][inside], lw=0.9, color="black")
+        axes.set_ylabel(f"{name.upper()} (V)")
+        axes.grid(alpha=0.3)
+    sync.set_xlabel("time from the first measured slot (us)")
+    # legend beside the axes, clear of the traces
     top.legend(loc="upper left", bbox_to_anchor=(1.01, 1.0), fontsize=7, frameon=False)
-    bottom.legend(loc="upper left", bbox_to_anchor=(1.01, 1.0), fontsize=7, frameon=False)
     figure.tight_layout()
     figure.savefig(picture, dpi=110)
 

@@ -167,6 +167,19 @@ def draw(image, box, labels, title, picture, inches):
                 picture, optimize=True)
 
 
+def rename(labels, pairs):
+    """Labels under the names that the pin table gives, every renamed label being there."""
+    result = dict(labels)
+    for pair in pairs:
+        old, equals, new = pair.partition("=")
+        if not equals or not old or not new:
+            raise PictureError(f"--rename {pair!r} is not LABEL=PIN")
+        if old not in result:
+            raise PictureError(f"no pin label {old} to rename")
+        result[new] = result.pop(old)
+    return result
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("gds", type=Path)
@@ -176,6 +189,8 @@ def main(argv=None):
     parser.add_argument("--layers", type=Path, help="KLayout layer properties")
     parser.add_argument("--hide", type=int, action="append", default=[], help="a GDS layer to leave out")
     parser.add_argument("--inches", type=float, default=6.0, help="width of the picture")
+    parser.add_argument("--rename", action="append", default=[], metavar="LABEL=PIN",
+                        help="show a label under the pin table's name")
     args = parser.parse_args(argv)
 
     if not args.gds.is_file():
@@ -188,7 +203,7 @@ def main(argv=None):
 
     layout, top, box, image = render(args.gds, args.cell, set(args.hide), layers)
     ports = subckt_ports(args.netlist, top.name) if args.netlist else None
-    labels = pin_labels(layout, top, ports, set(args.hide))
+    labels = rename(pin_labels(layout, top, ports, set(args.hide)), args.rename)
     title = f"{top.name}, {top.dbbox().width():.1f} x {top.dbbox().height():.1f} um"
     args.output.parent.mkdir(parents=True, exist_ok=True)
     draw(image, box, labels, title, args.output, args.inches)
