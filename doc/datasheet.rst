@@ -106,8 +106,9 @@ Pins
      - high for one clock period after channel 4's slot
    * - AOUT
      - output
-     - 1.2 to 2.6 V
-     - multiplexed output into a 10 pF sample capacitor through 100 ohm
+     - about 0.2 V above OUT
+     - multiplexed output into a 10 pF sample capacitor through 100 ohm; its levels in frontend_tran
+       and its linear range are under Input range
 
 Operating conditions
 --------------------
@@ -179,55 +180,17 @@ milliseconds and no signal level is placed above VCM.
 
 The linearity bench steps the electrode over 0.1 ms and reads OUT and AOUT 1 ms later, with the
 channel's follower selected and the buffer driving the 10 pF sample capacitor. It takes off the
-drift of a run without a step (0.055 mV at OUT in 1 ms at tt) and compares each gain with that of a
-0.5 mV step. The range for 1 % gain error is below (linearity, ``signoff sim
-signoff/rombo_front.toml linearity --corner CORNER --samples 0``, extracted core).
+drift of a run without a step and compares each gain with that of a 0.5 mV step, so the
+high-pass droop drops out, and it gives the largest swing of each sign within 1 % of that gain.
+The row input_range holds the downward swing at AOUT to at least 1.35 V, the span of OUT from VCM
+to the 1.05 V floor of the voltage plan, at every corner. Its figures (gain, swing at OUT and at
+AOUT in each direction) are under Performance, from the sign-off run. Upward swings of a few
+hundred millivolts at OUT are already compressed, because M1 pulls an output above VCM back
+within milliseconds, so no signal level is placed above VCM.
 
-.. list-table:: Input range for 1 % gain error
-   :header-rows: 1
-
-   * - Direction
-     - Corner
-     - Electrode step
-     - Swing at OUT
-     - Swing at AOUT
-   * - OUT down (positive electrode step), through to AOUT
-     - tt
-     - 9.06 mV
-     - 1.75 V
-     - 1.73 V
-   * - OUT down, the channel alone
-     - tt
-     - 10.2 mV
-     - 1.97 V
-     -
-   * - OUT up (negative electrode step)
-     - tt
-     - 0.575 mV
-     - 0.111 V
-     - 0.109 V
-   * - OUT down, through to AOUT
-     - ss_cold
-     - 8.51 mV
-     - 1.64 V
-     - 1.62 V
-   * - OUT down, the channel alone
-     - ss_cold
-     - 10.4 mV
-     - 2.00 V
-     -
-   * - OUT up
-     - ss_cold
-     - 0.61 mV
-     - 0.118 V
-     - 0.114 V
-
-At tt the gain error stays under 0.07 % from 0.5 to 8 mV at OUT and under 0.08 % at AOUT, so
-the chain is linear well past the planned window. Its range at AOUT is set after the channel,
-where AOUT stops at 0.82 V at tt and 0.89 V at ss_cold, so the planned window of 1.35 V at OUT
-keeps a margin of about 0.3 V at the slowest corner. Upward, 0.75 mV already compresses the
-gain by 3.2 % within 1 ms at tt. The small-step gain is 192.8 from the electrode to OUT and
-190.6 to AOUT at tt, and 192.5 and 190.1 at ss_cold. ff_hot was not run.
+In frontend_tran the channels at rest put AOUT at the level of channel 1 and a +6 mV electrode
+step moves it down by about 1.2 V (levels under Performance). The range of AOUT in use is
+therefore from that rest level down by the input range.
 
 VCM
 ---
@@ -238,35 +201,21 @@ and the n-wells of M1 and M2, and every channel's signal current through C1 retu
 reference electrode. The on-chip rows hold the tissue at VCM.
 
 The capacitance that VCM's driver sees comes from the ground_coupling bench, which drives VSS
-against VCM on the extracted channel and reads the current of VCM's source into one channel and
-into the bias loop. Most of a channel's share is the junction of the n-well on VCM under C1,
-which keeps C1's bottom plates off the substrate (Virtual ground on the substrate, Design
-failures). Four and sixteen channels are the bias loop's share plus four or sixteen channels'. The figures
-come from the sign-off run of .ci/run (ground_coupling, extracted core, one channel).
+against VCM on the extracted channel and reads the current of VCM's source into one channel
+(vcm_load_pf) and into the bias loop (vcm_bias_pf). Most of a channel's share is the junction of
+the n-well on VCM under C1, which keeps C1's bottom plates off the substrate (Virtual ground on
+the substrate, Design failures). N channels load VCM with the bias loop's share plus N times a
+channel's, about 6 pF for four channels and 23 pF for sixteen. Both figures are given at every
+corner under Performance, from the sign-off run.
 
-.. list-table:: Load on VCM, capacitance to VSS at 1 kHz
-   :header-rows: 1
+VCM must be 2.4 V within 50 mV. The rows vcm_gain and vcm_hp_corner hold the channel's gain and
+high-pass corner with VCM 50 mV low and 50 mV high (vcm bench, extracted core). The frontend
+rows run at 2.4 V only.
 
-   * - Corner
-     - One channel
-     - Bias loop
-     - Four channels
-     - Sixteen channels
-   * - tt
-     - 1.42 pF
-     - 0.14 pF
-     - 5.8 pF
-     - 22.8 pF
-   * - ss_cold
-     - 1.38 pF
-     - 0.13 pF
-     - 5.7 pF
-     - 22.3 pF
-   * - ff_hot
-     - 1.41 pF
-     - 0.14 pF
-     - 5.8 pF
-     - 22.7 pF
+VCM's driver may have up to 10 kohm of source impedance at 1 kHz. The vcm bench feeds VCM
+through 10 kohm from a stiff reference, with the tissue on the reference and sixteen channels'
+n-wells on VCM, and the row vcm_source holds VSS against the reference to -40 dB at the input.
+At 10 kohm VCM moves by about 0.1 % of VSS (vcm_swing_pct).
 
 Every channel's signal current through C1 returns through the reference electrode, so the
 reference electrode's impedance sets a crosstalk between channels that no on-chip bench sees.
@@ -503,82 +452,44 @@ both ways is not built, for the reasons in Design review (D3).
 Performance
 -----------
 
-Every row of both configurations is given for each view in which it was run: rombo_front, which
-holds the whole front end, and rombo_front_core, which holds the drawn channel and bias loop
-alone. Stretch rows gate nothing and carry "stretch" after their limit. The extracted view
-simulates rf_amp and rf_bias from their layouts, extracted with capacitance only, and the other
-blocks from their netlists. The schematic view simulates every block from its netlist, with no
-wire load on the drawn blocks. The model view is the real-number SystemVerilog model with its
-parameters fitted at the same corner from transistor block runs, which use the extracted core.
-The logic view is the sequencer in Icarus and through the OpenROAD flow. Least and greatest
-are taken over the three corners, the temperatures and the mismatch samples of the row, and
-typical is the value at tt and 37 C. Values counts the figures, and Run names the run folder
-that made them.
-
-.. list-table:: Runs
-   :header-rows: 1
-
-   * - Run
-     - Command
-   * - rombo_front
-     - ``signoff run signoff/rombo_front.toml``, in which the bench model also fits and runs
-       the model at each corner
-   * - rombo_front_core
-     - ``signoff run signoff/rombo_front_core.toml``
-   * - datasheet.schematic.BENCH
-     - ``signoff sim signoff/rombo_front.toml BENCH --schematic``, for each bench with a deck that
-       a row reads (``make datasheet-runs``)
-
-The table is written by ``make datasheet`` from these runs, and it fails on a row that no run
-gives figures for.
+Every row of both configurations is given below: rombo_front, which holds the whole front end,
+and rombo_front_core, which holds the drawn channel and bias loop alone. The tables are made by
+``make results`` from the runs of ``signoff run`` on both configurations in .ci/run, and .ci/run
+remakes them after its sign-off and fails when they differ from the committed text. rf_amp and
+rf_bias are simulated from their layouts, extracted with capacitance only, and the other blocks
+from their netlists. Model rows come from the real-number SystemVerilog model with its
+parameters fitted at the same corner from transistor block runs on the extracted core. Logic rows
+come from the sequencer in Icarus and through the OpenROAD flow. Least and greatest are taken
+over the three corners, the temperatures, the supply orders and the mismatch samples of the row,
+and typical is the value at tt and 37 C. Values counts the figures. Stretch rows gate nothing and
+carry "stretch" after their limit. The second table gives figures that the benches print beside
+their rows at each corner, among them power and the current of each supply (averaged over the
+eight measured slots of frontend_tran), AOUT's levels, VDDA's rejection, the load on VCM and the
+switch hold after SETTLE. The areas of the drawn cells, from the run's LVS, are with README's
+results.
 
 .. include:: datasheet_figures.rst
 
-The sequencer's rows are held at one corner, since its benches simulate or time their own
-corners. seq_bench and seq_reset run in Icarus on the RTL and on the synthesised gate-level
-netlist, and both print 0. seq_flow takes rf_seq through the kit's stock OpenROAD flow to a
-routed block of 30 cells on a 90.72 by 96.39 um die, and times it once with the slow Liberty
-(1.08 V, 125 C) and once with the fast one (1.32 V, -40 C), each with a 5 % derate and 11 % of
-wiring RC either way. The worst setup slack is 1237.8 ns (slow) and the worst hold slack 0.128 ns
-(fast), with no routing, antenna or layout-rule violation. The kit's chip-level density and
-coverage rules (15 markers) are left to the chip's fill.
+The schematic view of every row (every block from its netlist, with no wire load on the drawn
+blocks) is in doc/datasheet_schematic.rst, made by ``make datasheet-runs datasheet`` at the
+commit it names. CI does not run it.
 
-Supply current and power are averaged over the eight measured slots of frontend_tran, whole
-frames with every channel selected in turn, on the extracted core. ss_cold was not run for
-power.
+The sequencer's rows hold at one corner, since its benches simulate or time their own corners.
+seq_bench and seq_reset run in Icarus on the RTL and on the synthesised gate-level netlist.
+seq_flow takes rf_seq through the kit's stock OpenROAD flow and times the routed block once with
+the slow Liberty (1.08 V, 125 C) and once with the fast one (1.32 V, -40 C), each with a 5 %
+derate and 11 % of wiring RC either way. The kit's chip-level density and coverage rules are left
+to the chip's fill. The followers, the buffer and the level shifters' latches draw from VDDA, so
+VDDD carries only the switching and leakage of the sequencer and of the level shifters' input
+inverters. The follower, the buffer and the sequencer are not drawn.
 
-.. list-table:: Supply current and power
-   :header-rows: 1
+Sign-off
+--------
 
-   * - Corner
-     - VDDA
-     - VDDA current
-     - VDDD
-     - VDDD current
-     - Power, both supplies
-   * - tt
-     - 3.3 V
-     - 153.7 uA
-     - 1.2 V
-     - 0.19 uA
-     - 0.507 mW
-   * - ff_hot
-     - 3.6 V
-     - 161.2 uA
-     - 1.32 V
-     - 0.35 uA
-     - 0.581 mW
-
-The figures come from ``signoff sim signoff/rombo_front.toml frontend_tran --corner CORNER
---samples 0`` at tt and at ff_hot (power_mw, idda_ua and iddd_ua). The followers, the buffer and
-the level shifters' latches draw from VDDA, so VDDD carries only the switching and leakage of the
-sequencer and of the level shifters' input inverters. In the same
-runs the smallest step between adjacent channels at AOUT is 1.106 V (tt) and 1.107 V (ff_hot),
-against the 1 V that the settling row needs.
-
-The drawn cells take 0.057 mm2 a channel (rf_amp, 192.2 by 295.4 um) and 0.023 mm2 for the bias
-loop (rf_bias, 168.2 by 137.9 um), 0.25 mm2 for four channels and the loop. The follower, the
-buffer and the sequencer are not drawn.
+Only SIGNOFF PASS on both configurations signs the IP off. The verdict of each configuration in
+the run that made the tables, and every row that stands open in signoff/pending with its reason,
+are in README's results, made by the same target. The release verdict (``signoff run
+--release``) is quoted in README under Sign-off, with the commit it ran on.
 
 Curves
 ------
@@ -683,8 +594,10 @@ Voltage plan
 Limits not met
 --------------
 
-The stretch rows are not met: noise is 4.2 to 4.4 uV against 4 uV, and the high-pass corner
-spans 0.160 to 0.613 Hz over the corners against a window of 0.183 to 0.548 Hz.
+The stretch rows, noise of 4 uV and a high-pass corner within a ratio of three, are not met.
+Their figures are in the tables under Performance. With IR from the bench, rhigh's sheet corner
+and temperature coefficient sit in the exponent and alone span a ratio of 3.26 over the sign-off
+corners (doc/hp_terms.rst), which is above the stretch window's three.
 
 Model
 -----

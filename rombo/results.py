@@ -37,10 +37,20 @@ BENCH_FIGURES = {
         ("hp_gmin_pct", "shift of the high-pass corner with a tenfold gmin", "%"),
         ("delta_mv", "OUT - INN at the operating point", "mV"),
     ],
+    "linearity": [
+        ("gain_small", "small-step gain, electrode to OUT", ""),
+        ("aout_gain_small", "small-step gain, electrode to AOUT", ""),
+        ("out_down_swing_v", "downward swing at OUT within 1 % gain error", "V"),
+        ("out_up_swing_v", "upward swing at OUT within 1 % gain error", "V"),
+    ],
+    "vcm": [
+        ("vcm_swing_pct", "VCM's movement against VSS through 10 kohm, sixteen channels", "%"),
+    ],
     "ground_coupling": [
         ("vdda_rejection_1k_db", "VDDA to OUT at 1 kHz, referred to the input", "dB"),
         ("vdda_rejection_100k_db", "VDDA to OUT at 100 kHz, referred to the input", "dB"),
-        ("vcm_total_pf", "capacitance on VCM, one channel and the bias loop", "pF"),
+        ("vcm_load_pf", "capacitance on VCM, one channel", "pF"),
+        ("vcm_bias_pf", "capacitance on VCM, the bias loop", "pF"),
     ],
     "chan_start": [
         ("hold_ms", "switch hold after SETTLE falls", "ms"),
