@@ -126,25 +126,31 @@ def transistor_recovery(figures, name):
 
 
 def plot_overload(folder, transistor, picture):
-    figure, axes = plt.subplots(figsize=(7.5, 3.4))
+    # the SETTLE cases recover within the pulse, so they get their own panel on a linear axis
+    figure, panels = plt.subplots(1, 2, figsize=(8.5, 3.4), sharey=True)
     looks = zip(CASES, ("tab:blue", "tab:red", "tab:green", "tab:orange"), ("o", "s", "^", "D"))
     for (name, step, settle), colour, marker in looks:
+        axes = panels[1 if settle else 0]
         data = read_wrdata(folder / f"overload_{name}.txt")
         rest = data["out"][data["time"] < STEP_AT - 0.5e-3][-1]
-        label = f"{step * 1e3:+.0f} mV{', SETTLE' if settle else ''}"
+        label = f"{step * 1e3:+.0f} mV"
         marks = {"marker": marker, "markevery": 0.08, "markersize": 4, "markerfacecolor": "none"}
         axes.plot(data["time"], data["out"] - rest, color=colour, lw=1.2, label=f"{label}, model", **marks)
         if name in transistor:
             record = transistor[name]
             axes.plot(record["time"], record["error"], color=colour, lw=0.9, ls="--",
                       label=f"{label}, transistors")
-    axes.set_xscale("symlog", linthresh=1e-2)
-    axes.set_xlim(0, RECORD)
-    axes.set_xlabel("time (s)")
-    axes.set_ylabel("OUT - rest (V)")
-    axes.grid(alpha=0.3)
-    # the legend sits beside the axes, since the records fill the plot at both ends
-    axes.legend(fontsize=7, loc="upper left", bbox_to_anchor=(1.01, 1.0), frameon=False)
+    left, right = panels
+    left.set_xscale("symlog", linthresh=1e-2)
+    left.set_xlim(0, RECORD)
+    left.set_title("no SETTLE pulse", fontsize=9)
+    right.set_xlim(0, 0.3)
+    right.set_title("SETTLE pulse after the step", fontsize=9)
+    left.set_ylabel("OUT - rest (V)")
+    for axes in panels:
+        axes.set_xlabel("time (s)")
+        axes.grid(alpha=0.3)
+        axes.legend(fontsize=7, loc="lower right", frameon=True, framealpha=0.9)
     figure.tight_layout()
     figure.savefig(picture, dpi=100)
     plt.close(figure)
