@@ -82,11 +82,11 @@ SIGNOFF_SPEC := build/signoff/rombo_front/spec
 
 datasheet-runs: build
 	for bench in $(DATASHEET_BENCHES); do \
-		signoff sim $(SIGNOFF_CONFIG) $$bench --schematic --out build/signoff/datasheet.schematic.$$bench -j $(JOBS) || exit 1; \
+		signoff sim $(SIGNOFF_CONFIG) $$bench --schematic --corner tt --samples 0 --out build/signoff/datasheet.schematic.$$bench -j $(JOBS) || exit 1; \
 	done
 
 datasheet:
-	python3 -m rombo.datasheet --commit "$$(git rev-parse --short HEAD)" \
+	python3 -m rombo.datasheet --deck-rows --commit "$$(git rev-parse --short HEAD)" \
 		--config $(SIGNOFF_CONFIG) \
 		--view schematic $(foreach bench,$(DATASHEET_BENCHES),build/signoff/datasheet.schematic.$(bench)/spec/values.csv) \
 		-o doc/datasheet_schematic.rst

@@ -273,6 +273,8 @@ def main(argv=None):
                         dest="unused", help="a view's name and the values.csv files of its runs")
     parser.add_argument("--deck-benches", metavar="CONFIG",
                         help="print the benches with decks that CONFIG's rows read, and stop")
+    parser.add_argument("--deck-rows", action="store_true",
+                        help="only the rows that a bench with a deck reads, as in a schematic run")
     parser.add_argument("--commit", default="", help="the commit whose circuit the runs simulated")
     parser.add_argument("-o", "--output")
     args = parser.parse_args(argv)
@@ -290,6 +292,9 @@ def main(argv=None):
         if not group["views"]:
             raise RunError(f"{group['config']} has no views")
         rows = read_rows(group["config"])
+        if args.deck_rows:
+            decks = set(deck_benches(group["config"]))
+            rows = [row for row in rows if row["figure"].split(".")[0] in decks]
         names = {row["name"] for row in rows}
         views, placed = group_views(group)
         strays = sorted(set(placed) - names)

@@ -92,11 +92,13 @@ On a fresh machine with the tools below, from the repository's root:
 | `make bench BENCH=amp_ac CORNER=ss_cold` | one bench at one corner |
 | `make layout` | writes build/layout/rf_amp.gds and rf_bias.gds from the Magic scripts |
 | `make signoff` | `signoff run` on both configurations |
+| `make results` | after `make signoff`: remakes README's results block and doc/datasheet_figures.rst from its runs |
+| `make check-results` | the same, comparing instead of writing; .ci/run runs it after the sign-off and fails on any difference |
 | `make crossings` | the shortest bench of each block at the crossings, outside CI; writes doc/crossings.rst |
 | `make model-records` | fits the model at each corner and runs its multi-second records, outside CI; writes doc/model_records.rst and doc/overload.png |
 | `make seq-flow` | the sequencer through the OpenROAD flow on its own |
-| `make datasheet-runs` | the schematic runs of every bench with a deck that a row reads, for the datasheet |
-| `make datasheet` | after `make signoff` and `make datasheet-runs`: writes doc/datasheet_figures.rst, every row of both configurations |
+| `make datasheet-runs` | the schematic runs at tt of every bench with a deck that a row reads, for the datasheet |
+| `make datasheet` | after `make datasheet-runs`: writes doc/datasheet_schematic.rst, every row on the schematic, naming the commit |
 | `make doc-plots` | the four targets below |
 | `make doc-frame` | doc/aout_frame.png, from frontend_tran at tt (runs `make frontend` when its table is missing) |
 | `make doc-curves` | doc/gain_phase.png, doc/noise_density.png and doc/hp_corner.png, after `make signoff` |
@@ -146,8 +148,5 @@ doc/failures.rst with their cause. These change the block interfaces:
   diode fed from VBN, because large-swing drains on the shared 0.5 uA bias lines kicked them
   for about a microsecond.
 
-| Drawn cell | Size | Picture |
-|---|---|---|
-| rf_amp | 200.9 x 301.2 um | doc/rf_amp_layout.png |
-| rf_bias | 224.1 x 150.9 um | doc/rf_bias_layout.png |
-| rf_seq, routed | 90.72 x 96.39 um | doc/rf_seq_layout.png |
+The drawn cells are pictured in doc/rf_amp_layout.png, doc/rf_bias_layout.png and
+doc/rf_seq_layout.png (`make doc-layout`), and their areas are given with the results.
