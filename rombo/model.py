@@ -14,7 +14,7 @@ from . import model_decks as decks
 from . import model_sim
 from .measure import ac_corners, crossings
 from .model_fit import FitError, decay_time, fit_m1_law, fit_m1_pinch, log_errors, log_values, loop_gain, sine_amplitude
-from .spicedata import read_wrdata
+from .spicedata import read_operating_point, read_wrdata
 
 PARAMETER_FILE = "model_parameters.txt"
 SINE_AMPLITUDE = 100e-6
@@ -92,10 +92,23 @@ def loop(run, caps, held):
     return {"loop_gain": midband, "ugf": ugf, "beta": beta, "gm": gm, "go": gm * beta / midband}
 
 
-def pseudo_resistor(run):
+def at_rest(run):
+    """Every node voltage of the channel with no current into INN, for the injection runs to start from.
+
+    At their tight tolerance Newton does not find the settle path's femtoampere nodes (the timer and
+    the latches in rf_bias) from the default start, and every fallback can fail. This run may take
+    gmin stepping, since it only gives a start and the injection runs are judged on their own."""
+    run("rest", decks.rest_deck(run.header, run.netlist, "rest.raw"))
+    try:
+        return read_operating_point(run.folder / "rest.raw")
+    except (OSError, ValueError) as error:
+        raise FitError(f"the channel at rest is unreadable: {error}") from None
+
+
+def pseudo_resistor(run, start=None):
     """IF0 and n*VT of M1 from currents into INN: forward first, then reverse up to 70 % of the first estimate."""
     def points(name, currents):
-        log = run(name, decks.injection_deck(run.header, run.netlist, currents, prefix=name))
+        log = run(name, decks.injection_deck(run.header, run.netlist, currents, prefix=name, start=start))
         found = log_values(log, [f"{name}_v{k}" for k in range(len(currents))])
         return [found[f"{name}_v{k}"] for k in range(len(currents))]
 
@@ -110,10 +123,11 @@ def pseudo_resistor(run):
             "m1_points": list(zip(currents, volts))}
 
 
-def strong_inversion(run, weak):
+def strong_inversion(run, weak, start=None):
     """M1's pinch-off level above VCM from currents out of INN up to 100 nA, each reached by a DC sweep."""
     currents = list(decks.M1_STRONG_FA)
-    deck = decks.injection_deck(run.header, run.netlist, currents, prefix="m1c", ramp=decks.M1_STRONG_RAMP, levels=True)
+    deck = decks.injection_deck(run.header, run.netlist, currents, prefix="m1c", ramp=decks.M1_STRONG_RAMP, levels=True,
+                                start=start)
     found = log_values(run("m1c", deck), [f"m1c_{kind}{k}" for k in range(len(currents)) for kind in "vn"])
     volts = [found[f"m1c_v{k}"] for k in range(len(currents))]
     inn = [found[f"m1c_n{k}"] for k in range(len(currents))]
@@ -215,8 +229,9 @@ def fit(folder, header, netlist):
     parameters = dict(caps) | held
     parameters |= swing(run)
     parameters |= loop(run, caps, held)
-    parameters |= {key: value for key, value in pseudo_resistor(run).items() if key != "m1_points"}
-    parameters |= strong_inversion(run, parameters)
+    start = at_rest(run)
+    parameters |= {key: value for key, value in pseudo_resistor(run, start).items() if key != "m1_points"}
+    parameters |= strong_inversion(run, parameters, start)
     parameters |= switch(run)
     parameters |= follower(run)
     parameters |= buffer(run)

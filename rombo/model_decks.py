@@ -48,11 +48,24 @@ def head(title, header, netlist):
     return f"{title}\n.include {header}\n.include {netlist}\n\n"
 
 
-def channel(header, netlist, title, settle="0", fb="out", extra="", ac=False):
-    """Bias loop, one channel on the electrode and the bench loads, as amp_ac."""
+def channel(header, netlist, title, settle="0", fb="out", extra="", ac=False, start=None):
+    """Bias loop, one channel on the electrode and the bench loads, as amp_ac. With start, every
+    node begins at its voltage there instead of the nodesets on INN, OUT and the M1 chain."""
     return (head(title, header, netlist) + PREAMBLE.format(settle=settle)
             + f"vsig tissue vcm dc 0{' ac 1' if ac else ''}\nxelectrode tissue in electrode\n\n" + BIAS
-            + f"xamp vdda 0 in vcm vg vbn vbp vbnc vbpc setn setp out {fb} rf_amp\n\n" + LOADS + extra + "\n" + NODESETS)
+            + f"xamp vdda 0 in vcm vg vbn vbp vbnc vbpc setn setp out {fb} rf_amp\n\n" + LOADS + extra + "\n"
+            + (NODESETS if start is None else nodesets(start)))
+
+
+def nodesets(voltages, per_line=8):
+    """.nodeset cards for every circuit node of an operating point. Nodes inside a compact model
+    (named with #) are left out, since ngspice cannot address them there."""
+    nodes = [(name, value) for name, value in voltages.items() if "#" not in name]
+    if not nodes:
+        raise ValueError("the operating point holds no circuit node")
+    cards = [f"v({name})={value:.12g}" for name, value in nodes]
+    lines = [".nodeset " + " ".join(cards[k:k + per_line]) for k in range(0, len(cards), per_line)]
+    return "* every node from the channel at rest\n" + "\n".join(lines) + "\n"
 
 
 def subcircuit(netlist_text, name):
@@ -187,12 +200,28 @@ wrdata {table} loop_mag loop_deg
 """
 
 
-def injection_deck(header, netlist, currents_fa, settle="0", prefix="m1", tight=True, ramp=0, levels=False):
+def rest_deck(header, netlist, raw):
+    """Operating point of the channel as the injection runs have it, at the corner's own
+    tolerances and no current into INN, written as an ASCII raw file."""
+    extra = "* bench current into INN\niinj 0 xamp.inn dc 0\n"
+    return channel(header, netlist, "channel at rest for the injection runs' start", extra=extra) + f"""
+.control
+set num_threads=1
+optran 1 1 1 0 0 0
+op
+set filetype=ascii
+write {raw}
+.endc
+.end
+"""
+
+
+def injection_deck(header, netlist, currents_fa, settle="0", prefix="m1", tight=True, ramp=0, levels=False, start=None):
     """Operating points of the closed-loop channel with bench currents into INN.
 
     With ramp > 0 each current is reached by a DC sweep from zero in that many steps, for
     currents large enough that an operating point from scratch may not converge. With levels,
-    V(INN) - VCM is printed as well."""
+    V(INN) - VCM is printed as well. start gives every node's voltage to begin from."""
     lines = [".control", "set num_threads=1", "optran 1 1 1 0 0 0"]
     if tight:
         lines += ["* INN carries femtoamperes, so the current and voltage tolerances are tightened. The",
@@ -213,7 +242,7 @@ def injection_deck(header, netlist, currents_fa, settle="0", prefix="m1", tight=
             lines += [f"let {prefix}_n{index} = {level}", f"print {prefix}_n{index}"]
     lines += [".endc", ".end", ""]
     extra = "* bench current into INN\niinj 0 xamp.inn dc 0\n"
-    return channel(header, netlist, "M1 law from currents into INN", settle=settle, extra=extra) + "\n".join(lines)
+    return channel(header, netlist, "M1 law from currents into INN", settle=settle, extra=extra, start=start) + "\n".join(lines)
 
 
 def reference_deck(header, netlist, table):

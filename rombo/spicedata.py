@@ -1,4 +1,7 @@
-"""Reading ngspice wrdata tables."""
+"""Reading ngspice wrdata tables and raw files."""
+
+import math
+import re
 
 import numpy as np
 
@@ -24,3 +27,36 @@ def read_wrdata(path):
     if np.any(np.diff(rows[:, 0]) < 0):
         raise ValueError(f"{path}: first column is not monotonic")
     return {name: rows[:, index] for index, name in enumerate(names)}
+
+
+def read_operating_point(path):
+    """Return {node: volts} of the node voltages in an ASCII raw file that holds one operating point."""
+    with open(path) as handle:
+        text = handle.read()
+    header, _, body = text.partition("\nValues:\n")
+    _, _, listing = header.partition("\nVariables:\n")
+    counts = dict(re.findall(r"(?m)^No\. (Variables|Points): (\d+)\s*$", header))
+    if not body or not listing or len(counts) != 2:
+        raise ValueError(f"{path}: not an ASCII raw file")
+    if counts["Points"] != "1":
+        raise ValueError(f"{path}: {counts['Points']} points, not one operating point")
+    variables = [line.split() for line in listing.strip().split("\n")]
+    words = body.split()
+    if len(variables) != int(counts["Variables"]) or any(len(row) != 3 for row in variables):
+        raise ValueError(f"{path}: the variable list does not match its count")
+    if len(words) != len(variables) + 1 or words[0] != "0":
+        raise ValueError(f"{path}: {len(words) - 1} values for {len(variables)} variables")
+    result = {}
+    for (index, name, kind), word in zip(variables, words[1:]):
+        try:
+            value = float(word)
+        except ValueError:
+            raise ValueError(f"{path}: unparsed value {word} of {name}") from None
+        if not math.isfinite(value):
+            raise ValueError(f"{path}: non-finite value of {name}")
+        if kind == "voltage":
+            match = re.fullmatch(r"v\((.+)\)", name)
+            result[match[1] if match else name] = value
+    if not result:
+        raise ValueError(f"{path}: no node voltage")
+    return result

@@ -3,9 +3,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from rombo import model
+from rombo import model, model_decks
 from rombo.model_fit import (FitError, decay_time, fit_m1_law, fit_m1_pinch, log_errors, log_values, loop_gain, m1_inversion,
                              sine_amplitude)
+from rombo.spicedata import read_operating_point
 
 CASES = Path(__file__).parent / "cases" / "model"
 
@@ -162,3 +163,54 @@ def test_strong_inversion_leaves_out_a_point_at_the_rail():
 def test_missing_or_garbled_strong_inversion_run_fails(case):
     with pytest.raises(FitError):
         model.strong_inversion(Replay(case), WEAK)
+
+
+def test_operating_point_keeps_node_voltages():
+    found = read_operating_point(CASES / "rest_good.raw")
+    assert found["xbias.t"] == pytest.approx(2.397930698003712, abs=1e-12)
+    assert found["xfollow.lb"] == pytest.approx(-2.511330047519613e-07, rel=1e-9)
+    assert found["n.xamp.x0.nsg13_hv_pmos#bi"] == pytest.approx(2.400207346617035)
+    assert "vdd" not in found and "i(vdd)" not in found
+    assert len(found) == 6
+
+
+@pytest.mark.parametrize("case", ["rest_garbled.raw", "rest_short.raw", "rest_two_points.raw", "no_such.raw",
+                                  "block_good.log"])
+def test_missing_or_garbled_operating_point_fails(case):
+    with pytest.raises((ValueError, OSError)):
+        read_operating_point(CASES / case)
+
+
+def test_nodesets_cover_every_circuit_node():
+    cards = model_decks.nodesets(read_operating_point(CASES / "rest_good.raw"), per_line=2)
+    lines = [line for line in cards.split("\n") if line.startswith(".nodeset")]
+    assert len(lines) == 3
+    assert "v(xbias.t)=2.397930698" in cards and "v(xfollow.lb)=-2.51133004752e-07" in cards
+    assert "#" not in cards.replace("* every node", "")
+    with pytest.raises(ValueError):
+        model_decks.nodesets({"n.xamp.x0.nsg13_hv_pmos#bi": 2.4})
+
+
+def test_injection_runs_start_from_the_rest():
+    start = read_operating_point(CASES / "rest_good.raw")
+    deck = model_decks.injection_deck("header.spice", "cells.spice", [1, 2], start=start)
+    assert "v(xbias.t)=2.397930698" in deck and "v(xamp.m1_1)=2.4" not in deck
+    assert "v(xamp.m1_1)=2.4" in model_decks.injection_deck("header.spice", "cells.spice", [1, 2])
+
+
+class Rest(Replay):
+    def __init__(self, raw, folder):
+        super().__init__("block_good.log")
+        self.folder = folder
+        if raw:
+            (folder / "rest.raw").write_text((CASES / raw).read_text())
+
+
+def test_channel_at_rest(tmp_path):
+    assert model.at_rest(Rest("rest_good.raw", tmp_path))["out"] == pytest.approx(2.4000779)
+
+
+@pytest.mark.parametrize("raw", [None, "rest_garbled.raw"])
+def test_missing_or_garbled_rest_fails(raw, tmp_path):
+    with pytest.raises(FitError):
+        model.at_rest(Rest(raw, tmp_path))
