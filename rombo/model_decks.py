@@ -219,21 +219,23 @@ write {raw}
 def injection_deck(header, netlist, currents_fa, settle="0", prefix="m1", tight=True, ramp=0, levels=False, start=None):
     """Operating points of the closed-loop channel with bench currents into INN.
 
-    With ramp > 0 each current is reached by a DC sweep from zero in that many steps, for
-    currents large enough that an operating point from scratch may not converge. With levels,
-    V(INN) - VCM is printed as well. start gives every node's voltage to begin from."""
+    With ramp > 0 the currents are reached in one DC sweep from zero, in that many steps from each
+    current to the next, for currents large enough that an operating point from scratch may not
+    converge. With levels, V(INN) - VCM is printed as well. start gives every node's voltage to begin from."""
     lines = [".control", "set num_threads=1", "optran 1 1 1 0 0 0"]
     if tight:
         lines += ["* INN carries femtoamperes, so the current and voltage tolerances are tightened. The",
                   "* extracted channel with its settle switches then needs more than the default 100 Newton",
                   "* iterations, and without them the operating point fell to gmin and source stepping.",
                   "option abstol=1e-17 vntol=1e-10 itl1=1000"]
+    if ramp:
+        lines += [f"dc vramp 0 {len(currents_fa)} {1 / ramp:.6g}"]
     for index, current in enumerate(currents_fa):
         amps = current * 1e-15
         if ramp:
-            lines += [f"dc iinj 0 {amps:.6g} {amps / ramp:.6g}",
-                      f"let {prefix}_v{index} = (v(out)-v(xamp.inn))[{ramp}]"]
-            level = f"(v(xamp.inn)-v(vcm))[{ramp}]"
+            point = (index + 1) * ramp
+            lines += [f"let {prefix}_v{index} = (v(out)-v(xamp.inn))[{point}]"]
+            level = f"(v(xamp.inn)-v(vcm))[{point}]"
         else:
             lines += [f"alter iinj dc = {amps:.6g}", "op", f"let {prefix}_v{index} = v(out)-v(xamp.inn)"]
             level = "v(xamp.inn)-v(vcm)"
@@ -242,6 +244,10 @@ def injection_deck(header, netlist, currents_fa, settle="0", prefix="m1", tight=
             lines += [f"let {prefix}_n{index} = {level}", f"print {prefix}_n{index}"]
     lines += [".endc", ".end", ""]
     extra = "* bench current into INN\niinj 0 xamp.inn dc 0\n"
+    if ramp:
+        # every point of the sweep starts from the one before, so each current is reached from the last
+        table = ", ".join(["0,0"] + [f"{k + 1},{current * 1e-15:.6g}" for k, current in enumerate(currents_fa)])
+        extra += f"vramp ramp 0 dc 0\nbramp 0 xamp.inn i=pwl(v(ramp), {table})\n"
     return channel(header, netlist, "M1 law from currents into INN", settle=settle, extra=extra, start=start) + "\n".join(lines)
 
 

@@ -214,3 +214,10 @@ def test_channel_at_rest(tmp_path):
 def test_missing_or_garbled_rest_fails(raw, tmp_path):
     with pytest.raises(FitError):
         model.at_rest(Rest(raw, tmp_path))
+
+
+def test_strong_currents_are_reached_in_one_sweep():
+    deck = model_decks.injection_deck("header.spice", "cells.spice", [-1e4, -1e5], prefix="m1c", ramp=10, levels=True)
+    assert deck.count("\ndc ") == 1 and "dc vramp 0 2 0.1" in deck
+    assert "i=pwl(v(ramp), 0,0, 1,-1e-11, 2,-1e-10)" in deck
+    assert "(v(out)-v(xamp.inn))[10]" in deck and "(v(xamp.inn)-v(vcm))[20]" in deck
