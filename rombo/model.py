@@ -93,16 +93,20 @@ def loop(run, caps, held):
 
 
 def at_rest(run):
-    """Every node voltage of the channel with no current into INN, for the injection runs to start from.
+    """Every node voltage of the channel after a settle pulse, with no current into INN, for the
+    injection runs to start from.
 
     At their tight tolerance Newton does not find the settle path's femtoampere nodes (the timer and
     the latches in rf_bias) from the default start, and every fallback can fail. This run may take
     gmin stepping, since it only gives a start and the injection runs are judged on their own."""
     run("rest", decks.rest_deck(run.header, run.netlist, "rest.raw"))
     try:
-        return read_operating_point(run.folder / "rest.raw")
+        voltages = read_operating_point(run.folder / "rest.raw")
     except (OSError, ValueError) as error:
         raise FitError(f"the channel at rest is unreadable: {error}") from None
+    if abs(voltages.get("settledrive", math.inf)) > 1e-9:
+        raise FitError("the channel at rest does not end with SETTLE low")
+    return voltages
 
 
 def pseudo_resistor(run, start=None):

@@ -201,14 +201,18 @@ wrdata {table} loop_mag loop_deg
 
 
 def rest_deck(header, netlist, raw):
-    """Operating point of the channel as the injection runs have it, at the corner's own
-    tolerances and no current into INN, written as an ASCII raw file."""
+    """The channel as the injection runs have it, with no current into INN, at the corner's own
+    tolerances: SETTLE high, then swept down to 0 V, each point from the last, so that every latch
+    ends as a settle pulse leaves it. The last point is written as an ASCII raw file."""
     extra = "* bench current into INN\niinj 0 xamp.inn dc 0\n"
-    return channel(header, netlist, "channel at rest for the injection runs' start", extra=extra) + f"""
+    return channel(header, netlist, "channel at rest after a settle pulse", settle="{vddd}", extra=extra) + f"""
 .control
 set num_threads=1
 optran 1 1 1 0 0 0
 op
+let high = v(settledrive)
+let step = -high/60
+dc vsettle $&high 0 $&step
 set filetype=ascii
 write {raw}
 .endc

@@ -30,7 +30,8 @@ def read_wrdata(path):
 
 
 def read_operating_point(path):
-    """Return {node: volts} of the node voltages in an ASCII raw file that holds one operating point."""
+    """Return {node: volts} of the node voltages at the last point of an ASCII raw file, an
+    operating point or the end of a DC sweep."""
     with open(path) as handle:
         text = handle.read()
     header, _, body = text.partition("\nValues:\n")
@@ -38,25 +39,29 @@ def read_operating_point(path):
     counts = dict(re.findall(r"(?m)^No\. (Variables|Points): (\d+)\s*$", header))
     if not body or not listing or len(counts) != 2:
         raise ValueError(f"{path}: not an ASCII raw file")
-    if counts["Points"] != "1":
-        raise ValueError(f"{path}: {counts['Points']} points, not one operating point")
     variables = [line.split() for line in listing.strip().split("\n")]
-    words = body.split()
-    if len(variables) != int(counts["Variables"]) or any(len(row) != 3 for row in variables):
+    points = int(counts["Points"])
+    if len(variables) != int(counts["Variables"]) or any(len(row) < 3 for row in variables):
         raise ValueError(f"{path}: the variable list does not match its count")
-    if len(words) != len(variables) + 1 or words[0] != "0":
-        raise ValueError(f"{path}: {len(words) - 1} values for {len(variables)} variables")
+    words = body.split()
+    if points < 1 or len(words) != points * (len(variables) + 1):
+        raise ValueError(f"{path}: {len(words)} words for {points} points of {len(variables)} variables")
+    last = words[-len(variables) - 1:]
+    if last[0] != str(points - 1):
+        raise ValueError(f"{path}: the last point is numbered {last[0]}, not {points - 1}")
+    # a DC sweep's first variable is its swept value, not a node
+    sweep = re.search(r"(?m)^Plotname: DC transfer", header) is not None
     result = {}
-    for (index, name, kind), word in zip(variables, words[1:]):
+    for (index, name, kind, *_), word in zip(variables, last[1:]):
         try:
             value = float(word)
         except ValueError:
             raise ValueError(f"{path}: unparsed value {word} of {name}") from None
         if not math.isfinite(value):
             raise ValueError(f"{path}: non-finite value of {name}")
-        if kind == "voltage":
-            match = re.fullmatch(r"v\((.+)\)", name)
-            result[match[1] if match else name] = value
+        node = re.fullmatch(r"v\((.+)\)", name)
+        if kind == "voltage" and node and not (sweep and index == "0"):
+            result[node[1]] = value
     if not result:
         raise ValueError(f"{path}: no node voltage")
     return result

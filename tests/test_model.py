@@ -170,8 +170,9 @@ def test_operating_point_keeps_node_voltages():
     assert found["xbias.t"] == pytest.approx(2.397930698003712, abs=1e-12)
     assert found["xfollow.lb"] == pytest.approx(-2.511330047519613e-07, rel=1e-9)
     assert found["n.xamp.x0.nsg13_hv_pmos#bi"] == pytest.approx(2.400207346617035)
-    assert "vdd" not in found and "i(vdd)" not in found
-    assert len(found) == 6
+    assert found["settledrive"] == 0.0
+    assert "vdd" not in found and "i(vdd)" not in found and "v-sweep" not in found
+    assert len(found) == 7
 
 
 @pytest.mark.parametrize("case", ["rest_garbled.raw", "rest_short.raw", "rest_two_points.raw", "no_such.raw",
@@ -184,7 +185,7 @@ def test_missing_or_garbled_operating_point_fails(case):
 def test_nodesets_cover_every_circuit_node():
     cards = model_decks.nodesets(read_operating_point(CASES / "rest_good.raw"), per_line=2)
     lines = [line for line in cards.split("\n") if line.startswith(".nodeset")]
-    assert len(lines) == 3
+    assert len(lines) == 3 and cards.count("v(") == 6
     assert "v(xbias.t)=2.397930698" in cards and "v(xfollow.lb)=-2.51133004752e-07" in cards
     assert "#" not in cards.replace("* every node", "")
     with pytest.raises(ValueError):
@@ -210,7 +211,7 @@ def test_channel_at_rest(tmp_path):
     assert model.at_rest(Rest("rest_good.raw", tmp_path))["out"] == pytest.approx(2.4000779)
 
 
-@pytest.mark.parametrize("raw", [None, "rest_garbled.raw"])
+@pytest.mark.parametrize("raw", [None, "rest_garbled.raw", "rest_settle_high.raw"])
 def test_missing_or_garbled_rest_fails(raw, tmp_path):
     with pytest.raises(FitError):
         model.at_rest(Rest(raw, tmp_path))
