@@ -1,4 +1,7 @@
-"""Reading ngspice wrdata tables."""
+"""Reading ngspice wrdata tables and raw files."""
+
+import math
+import re
 
 import numpy as np
 
@@ -24,3 +27,41 @@ def read_wrdata(path):
     if np.any(np.diff(rows[:, 0]) < 0):
         raise ValueError(f"{path}: first column is not monotonic")
     return {name: rows[:, index] for index, name in enumerate(names)}
+
+
+def read_operating_point(path):
+    """Return {node: volts} of the node voltages at the last point of an ASCII raw file, an
+    operating point or the end of a DC sweep."""
+    with open(path) as handle:
+        text = handle.read()
+    header, _, body = text.partition("\nValues:\n")
+    _, _, listing = header.partition("\nVariables:\n")
+    counts = dict(re.findall(r"(?m)^No\. (Variables|Points): (\d+)\s*$", header))
+    if not body or not listing or len(counts) != 2:
+        raise ValueError(f"{path}: not an ASCII raw file")
+    variables = [line.split() for line in listing.strip().split("\n")]
+    points = int(counts["Points"])
+    if len(variables) != int(counts["Variables"]) or any(len(row) < 3 for row in variables):
+        raise ValueError(f"{path}: the variable list does not match its count")
+    words = body.split()
+    if points < 1 or len(words) != points * (len(variables) + 1):
+        raise ValueError(f"{path}: {len(words)} words for {points} points of {len(variables)} variables")
+    last = words[-len(variables) - 1:]
+    if last[0] != str(points - 1):
+        raise ValueError(f"{path}: the last point is numbered {last[0]}, not {points - 1}")
+    # a DC sweep's first variable is its swept value, not a node
+    sweep = re.search(r"(?m)^Plotname: DC transfer", header) is not None
+    result = {}
+    for (index, name, kind, *_), word in zip(variables, last[1:]):
+        try:
+            value = float(word)
+        except ValueError:
+            raise ValueError(f"{path}: unparsed value {word} of {name}") from None
+        if not math.isfinite(value):
+            raise ValueError(f"{path}: non-finite value of {name}")
+        node = re.fullmatch(r"v\((.+)\)", name)
+        if kind == "voltage" and node and not (sweep and index == "0"):
+            result[node[1]] = value
+    if not result:
+        raise ValueError(f"{path}: no node voltage")
+    return result
