@@ -639,3 +639,41 @@ Its finding on the documents (D5) and the state of each part:
        signoff/rombo_front.toml amp_ac amp_noise`` with 16 samples (extracted core). The
        overload picture is remade from the model and the overload bench at tt, whose records
        match Model records.
+
+Review of the settle path
+-------------------------
+
+Findings of the review of the settle path (S1 to S4) and of the review of its repairs (Q1 to
+Q5). Figures marked extracted come from ``signoff sim signoff/rombo_front.toml BENCH --corner
+CORNER`` on the extracted rf_amp and rf_bias, with rf_follow from its schematic, or from the
+sign-off run that README's results name.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 20 16
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+S1_ROWS
+   * - S3, Q5
+     - The datasheet described an earlier circuit: its generated table came from an old run,
+       README cited a run defined nowhere, cell sizes, the IR and I1 tolerances and the power-up
+       times were typed in, VCM had no tolerance or source impedance, power was missing at
+       ss_cold, and nothing said what was signed off. A test that compares committed tables with
+       committed run values passes after the next circuit change, because both are stale.
+     - serious
+     - README's results block and doc/datasheet_figures.rst are made by ``make results`` from
+       the sign-off run, with the verdict of each configuration, every pending row with its
+       reason, the drawn cells' areas and the figures that the benches print beside their rows
+       at every corner (power and supply currents, AOUT's levels, VDDA's rejection, VCM's load,
+       the switch hold). .ci/run remakes them after its sign-off and fails on any difference, and
+       no run output is committed. New rows make the datasheet's other figures run in CI:
+       input_range (linearity), vcm_gain and vcm_hp_corner (VCM 50 mV either way) and
+       vcm_source (VCM through 10 kohm). Figures that CI does not make (schematic column,
+       crossings, records, hp terms, plots) name their make target and commit.
+     - .ci/run's results step; tests/test_results.py
+     - fixed

@@ -90,6 +90,19 @@ Model's block runs lost their operating point
    iterations there (itl2). Raising both limits in every block run made the model bench run past
    its 10 minutes at ss_cold and ff_hot, so it was not kept.
 
+Model's injection runs lost their operating point at ff_hot
+   With those limits the third point of m1b (12.5 fA into INN) still failed dynamic gmin, true
+   gmin and source stepping at ff_hot on the extracted core, because Newton could not find the
+   settle path's femtoampere nodes (T, F, FB, LA, LB) from its default start at that tolerance.
+   A rest run now takes the channel with SETTLE high and sweeps SETTLE down in 60 DC steps, each
+   from the last, and every injection run starts each circuit node from the end of that sweep
+   through .nodeset. A plain operating point left a latch that remembers a settle pulse halfway
+   (both nodes near 0.67 V), and the sweep leaves it set. The strong-inversion and switch
+   currents are reached in one DC sweep, each point from the last, because the M2 fault's step
+   from 0 to 100 pA failed at ff_hot as separate sweeps. The start moves single M1 points by up
+   to 2.5 mV at ff_hot (round-off on the chain's inner nodes, not the settle path), which moves
+   the fitted IF0 and n*VT together and the model's corner by at most 0.3 %.
+
 Whole front end
 ---------------
 
