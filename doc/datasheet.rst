@@ -620,37 +620,8 @@ OTA's transconductance and output conductance come from the loop gain by the Tia
 follower and buffer from their own runs. The model's gain is then compared with the transistors'
 closed-loop AC run of the same bench.
 
-.. list-table:: Model against the extracted transistors (bench model)
-   :header-rows: 1
-
-   * - Corner
-     - IF0
-     - n*VT
-     - Model gain
-     - Transistor gain
-     - Model corner
-     - Transistor corner
-   * - tt
-     - 11.08 fA
-     - 26.05 mV
-     - 45.797 dB
-     - 45.858 dB
-     - 0.334 Hz
-     - 0.346 Hz
-   * - ss_cold
-     - 5.25 fA
-     - 23.49 mV
-     - 45.780 dB
-     - 45.836 dB
-     - 0.157 Hz
-     - 0.160 Hz
-   * - ff_hot
-     - 18.51 fA
-     - 26.92 mV
-     - 45.804 dB
-     - 45.867 dB
-     - 0.601 Hz
-     - 0.606 Hz
+The fitted IF0 and n*VT, and the model's gain and corner against the transistors' at each
+corner, are in the table of bench figures under Performance, from the sign-off run.
 
 The model leaves out the electrode's series resistor, the OTA's slew and second pole, noise, the
 charge that the SETTLE switch leaves on release, the bias loop's dynamics, junction and gmin

@@ -58,6 +58,14 @@ BENCH_FIGURES = {
         ("inner_max_mv", "largest offset of M1's inner nodes from INN at the opening", "mV"),
         ("switch_g_pct", "off-state conductance of the settle switch against M1's", "%"),
     ],
+    "model": [
+        ("if0_fa", "IF0, M1's weak-inversion current scale, fitted", "fA"),
+        ("n_vt_mv", "n*VT of M1, fitted", "mV"),
+        ("gain_db", "model's midband gain", "dB"),
+        ("transistor_gain_db", "transistors' midband gain, same bench", "dB"),
+        ("hp_hz", "model's high-pass corner", "Hz"),
+        ("transistor_hp_hz", "transistors' high-pass corner, same bench", "Hz"),
+    ],
     "bias_start": [
         ("settle_ms", "M1 gate within 1 mV of its final value, from the supply ramp", "ms"),
     ],
@@ -126,7 +134,10 @@ def bench_figures(spec, corners, wanted=None):
             if place is None:
                 continue
             printed = {}
-            for log in sorted(run.glob("*.log")):
+            # a deck's output and its script's go to run.log, a command bench's to command.log
+            for log in (run / "run.log", run / "command.log"):
+                if not log.is_file():
+                    continue
                 printed.update(read_printed(log, {name for name, _, _ in figures}))
             for name, _, _ in figures:
                 if name not in printed:
