@@ -52,6 +52,10 @@ wrdata amp_noise.txt inoise_spectrum onoise_spectrum
 setplot noise2
 let vn_uv = 1e6*inoise_total
 echo "vn_uv = $&vn_uv"
+
+* every device's share, which the post-processing sums into the shared lines' share
+set filetype=ascii
+write noise_split.raw all
 .endc
 
 .end

@@ -5,7 +5,8 @@
 * in the substrate, XMI1's gate-to-bulk capacitance (1.11 pF in weak inversion) coupled VSS into INN.
 XMI1 FOLDB INN TAIL TAIL sg13_hv_nmos w=400u l=4u ng=20 $ 1600 um2 for flicker, 2 uA in weak inversion
 XMI2 FOLDA VCM TAIL TAIL sg13_hv_nmos w=400u l=4u ng=20 $ matches XMI1
-XMT TAIL VBN VSS VSS sg13_hv_nmos w=16u l=2u ng=4 $ eight VBN units, 4 uA
+XMTA TS VBN VSS VSS sg13_hv_nmos w=32u l=2u ng=8 $ eight VBN units, two long, 4 uA
+XMTB TAIL VBN TS VSS sg13_hv_nmos w=32u l=2u ng=8 $ two long for a quarter of the flicker
 
 * folding sources and cascodes
 * Each folding source is four VBP-unit lengths in series, 3 uA at W/L 12. The 8 um channel

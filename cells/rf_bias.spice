@@ -11,13 +11,34 @@ XMK1 NY Q VSS VSS sg13_hv_nmos w=2u l=40u $ equal to XMQ1, so the copy is 0.5 uA
 XMK2 N IR NY VSS sg13_hv_nmos w=2u l=2u $ holds XMK1 at the VDS of XMQ1
 
 * vbp line
+* The VBP and VBN diodes and XMB8 set the tail current of every channel, and with the pair's body
+* on TAIL their flicker reaches INN through XMI1's gate-to-body capacitance. Each is therefore an
+* array of units, as many in series as in parallel, which keeps the unit's W/L and its 2 um
+* segments for the mirrors and divides the flicker current by the number of units.
 XMB1 BY Q VSS VSS sg13_hv_nmos w=2u l=40u $ copy of XMQ1, 0.5 uA
 XMB2 VBP IR BY VSS sg13_hv_nmos w=2u l=2u $ cascode keeps the copy exact
-XMB3 VBP VBP VDDA VDDA sg13_hv_pmos w=4u l=2u $ VBP unit, 0.5 uA
+XMB3A B3S1 VBP VDDA VDDA sg13_hv_pmos w=20u l=2u ng=5 $ VBP diode, 0.5 uA, 25 units, five wide
+XMB3B B3S2 VBP B3S1 VDDA sg13_hv_pmos w=20u l=2u ng=5 $ and five long
+XMB3C B3S3 VBP B3S2 VDDA sg13_hv_pmos w=20u l=2u ng=5
+XMB3D B3S4 VBP B3S3 VDDA sg13_hv_pmos w=20u l=2u ng=5
+XMB3E VBP VBP B3S4 VDDA sg13_hv_pmos w=20u l=2u ng=5
 
 * vbn line
-XMB8 VBN VBP VDDA VDDA sg13_hv_pmos w=4u l=2u $ VBP unit, 0.5 uA
-XMR1 VBN VBN VSS VSS sg13_hv_nmos w=2u l=2u $ VBN unit, 0.5 uA
+XMB8A B8S1 VBP VDDA VDDA sg13_hv_pmos w=20u l=2u ng=5 $ matches XMB3, 0.5 uA
+XMB8B B8S2 VBP B8S1 VDDA sg13_hv_pmos w=20u l=2u ng=5
+XMB8C B8S3 VBP B8S2 VDDA sg13_hv_pmos w=20u l=2u ng=5
+XMB8D B8S4 VBP B8S3 VDDA sg13_hv_pmos w=20u l=2u ng=5
+XMB8E VBN VBP B8S4 VDDA sg13_hv_pmos w=20u l=2u ng=5
+XMR1A R1S1 VBN VSS VSS sg13_hv_nmos w=20u l=2u ng=5 $ VBN diode, 0.5 uA, 100 units, ten wide
+XMR1B R1S2 VBN R1S1 VSS sg13_hv_nmos w=20u l=2u ng=5 $ and ten long
+XMR1C R1S3 VBN R1S2 VSS sg13_hv_nmos w=20u l=2u ng=5
+XMR1D R1S4 VBN R1S3 VSS sg13_hv_nmos w=20u l=2u ng=5
+XMR1E R1S5 VBN R1S4 VSS sg13_hv_nmos w=20u l=2u ng=5
+XMR1F R1S6 VBN R1S5 VSS sg13_hv_nmos w=20u l=2u ng=5
+XMR1G R1S7 VBN R1S6 VSS sg13_hv_nmos w=20u l=2u ng=5
+XMR1H R1S8 VBN R1S7 VSS sg13_hv_nmos w=20u l=2u ng=5
+XMR1I R1S9 VBN R1S8 VSS sg13_hv_nmos w=20u l=2u ng=5
+XMR1J VBN VBN R1S9 VSS sg13_hv_nmos w=20u l=2u ng=5
 
 * cascode gate lines
 XMB4 VBNC VBP VDDA VDDA sg13_hv_pmos w=4u l=2u $ VBP unit, 0.5 uA

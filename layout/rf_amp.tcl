@@ -85,7 +85,7 @@ proc mos {name cell x y w l nf} {
 
 # generator cells
 set nin [magic::gencell_makecell sg13g2::sg13_hv_nmos w 20 l 4 nf 10 guard 1 doports 0]
-set ntail [magic::gencell_makecell sg13g2::sg13_hv_nmos w 4 l 2 nf 4 guard 1 doports 0]
+set ntail [magic::gencell_makecell sg13g2::sg13_hv_nmos w 4 l 2 nf 8 guard 1 doports 0]
 set ncas [magic::gencell_makecell sg13g2::sg13_hv_nmos w 4 l 2 nf 1 guard 1 doports 0]
 set nmir [magic::gencell_makecell sg13g2::sg13_hv_nmos w 2 l 24 nf 1 guard 1 doports 0]
 set pstack [magic::gencell_makecell sg13g2::sg13_hv_pmos w 12 l 2 nf 8 guard 1 doports 0]
@@ -103,7 +103,9 @@ mos xmn1 $nmir -14.12 0 2 24 1
 mos xmn2 $nmir 14.12 0 2 24 1
 mos xmnc1 $ncas -4 8 4 2 1
 mos xmnc2 $ncas 4 8 4 2 1
-mos xmt $ntail 30 8 4 2 4
+# tail, two devices in series, the lower one clear of xmn2
+mos xmtb $ntail 35.5 8 4 2 8
+mos xmta $ntail 39.04 0 4 2 8
 
 # input pair, common centroid
 mos xmi1a $nin -23.83 48.51 20 4 10
@@ -126,6 +128,8 @@ rect m1 26.4 -0.3 26.8 0.3
 vwire m1 -4 1.51 5.49 0.6
 vwire m1 4 1.51 5.49 0.6
 vwire m1 25.5 1.51 5.49 0.6
+rect m1 26.8 -0.3 29.05 0.3
+vwire m1 45.0 2.52 5.49 0.6
 vwire m1 -23.83 35.0 38.0 0.6
 vwire m1 23.83 35.0 38.0 0.6
 hwire m1 24.49 -1.5 1.5 0.6
@@ -172,7 +176,9 @@ hwire m3 $bus(xmpc1,g) -7.08 7.08 0.3
 # tail and source bars of the pair
 hwire m3 $bus(xmi1a,s) $bus(xmi1a,x1) $bus(xmi2a,x2) 0.6
 hwire m3 $bus(xmi2b,s) $bus(xmi2b,x1) $bus(xmi1b,x2) 0.6
-trunk 30 [list $bus(xmt,d) $bus(xmi1b,s) $bus(xmi1a,s)]
+trunk 30 [list $bus(xmtb,d) $bus(xmi1b,s) $bus(xmi1a,s)]
+trunk 44 [list $bus(xmtb,s) $bus(xmta,d)]
+trunk 40 [list $bus(xmta,g) $bus(xmtb,g)]
 
 # isolbox of the input pair
 # The pair's guard rings tie its isolated p-well to TAIL, so its gate-to-bulk capacitance no
@@ -218,9 +224,11 @@ trunk 42 [list $bus(xmi2a,d) $bus(xmp1d,d)] 62
 trunk 38 [list $bus(xmi1b,d) $bus(xmp2d,d)] 63.2
 
 # vss: cascode sources, mirror rings and the load plates
-hwire m3 $bus(xmn2,s) $bus(xmn2,x2) 34.3 0.3
-trunk 34 [list $bus(xmn2,s) $bus(xmt,s)] 1.2
-hwire m5 1.2 33.6 66.5 0.8
+hwire m3 $bus(xmn2,s) $bus(xmn2,x2) 27.7 0.3
+hwire m3 $bus(xmta,s) 27.1 $bus(xmta,x1) 0.6
+rect m3 27.1 -1.285 27.7 -0.335
+trunk 27.4 [list $bus(xmn2,s) $bus(xmta,s)] 1.2
+hwire m5 1.2 27.0 66.5 0.8
 vwire m5 66 1.2 2.4 1.0
 
 # pair gates
@@ -449,7 +457,7 @@ pin VSS m5 50 1.2
 pin IN m6 0 [expr {$c1top + 1.6}]
 pin VCM m4 -16 108
 pin VG m3 0 [expr {$ym1 + 0.72}]
-pin VBN m3 30 $bus(xmt,g)
+pin VBN m3 30 $bus(xmtb,g)
 pin VBP m3 0 $bus(xmp1a,g)
 pin VBNC m3 0 $bus(xmnc1,g)
 pin VBPC m3 0 $bus(xmpc1,g)

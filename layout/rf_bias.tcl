@@ -68,6 +68,28 @@ unit n_1x40 sg13_hv_nmos [dict merge $mos {w 1 l 40}]
 unit n_2x2 sg13_hv_nmos [dict merge $mos {w 2 l 2}]
 unit n_4x20 sg13_hv_nmos [dict merge $mos {w 4 l 20}]
 unit n_4x2 sg13_hv_nmos [dict merge $mos {w 4 l 2}]
+# bias-line units of five 4/2 um fingers, joined inside the unit: gate pads on metal1, drains
+# and sources on metal3 bars through the generator's metal2 strips
+# The row takes the gate from G0 as from a drain, so the unit carries its own via1 there.
+proc join_fingers {nf pitch} {
+    set x0 [expr {-$nf * $pitch / 2.0}]
+    set xg [expr {$x0 + $pitch / 2.0}]
+    rect m1 [expr {$x0 + 0.21}] 2.14 [expr {-$x0 - 0.21}] 2.3
+    rect m1 [expr {$xg - 0.15}] 2.115 [expr {$xg + 0.15}] 2.325
+    rect m2 [expr {$xg - 0.1}] 2.07 [expr {$xg + 0.1}] 2.37
+    rect m3 [expr {$x0 - 0.3}] 0.75 [expr {-$x0 + 0.3}] 1.25
+    rect m3 [expr {$x0 - 0.3}] -1.25 [expr {-$x0 + 0.3}] -0.75
+    rect via1 [expr {$xg - 0.1}] 2.12 [expr {$xg + 0.1}] 2.32
+    for {set k 0} {$k <= $nf} {incr k} {
+        set x [expr {$x0 + $k * $pitch}]
+        set y [expr {$k % 2 ? -1.0 : 1.0}]
+        rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    }
+}
+unit p_20x2 sg13_hv_pmos [dict merge $mos {w 4 l 2 nf 5}]
+join_fingers 5 2.38
+unit n_20x2 sg13_hv_nmos [dict merge $mos {w 4 l 2 nf 5}]
+join_fingers 5 2.38
 unit n_2x045 sg13_hv_nmos [dict merge $mos {w 2 l 0.45}]
 # gate contacts of a 0.45 um device are under the metal1 minimum area, so both are tied
 # through the channel
@@ -286,8 +308,6 @@ lappend spine_y(VDDA) [expr {$cyf - 1.5}]
 
 set y -2
 set y [row {
-    {xmb3 p_4x2 {D VBP G VBP S VDDA}}
-    {xmb8 p_4x2 {D VBN G VBP S VDDA}}
     {xmb4 p_4x2 {D VBNC G VBP S VDDA}}
     {xmb7 p_4x24 {D VBPC G VBPC S VDDA}}
     {xma4 p_8x8 {D AD1 G AD1 S VDDA}}
@@ -363,7 +383,6 @@ set y [row {
     {xmr2 n_2x2 {D IR G IR S Q}}
     {xmk2 n_2x2 {D N G IR S NY}}
     {xmb2 n_2x2 {D VBP G IR S BY}}
-    {xmr1 n_2x2 {D VBN G VBN S VSS}}
     {xmb6 n_2x2 {D VBPC G VBN S VSS}}
 } VSS [expr {$y - 2.5}]]
 
@@ -396,6 +415,34 @@ set y [row {
     {xrb r_1x345 {R1 NR R2 N} 3}
     {xrz r_05x25 {R1 CZ R2 AD2} 3}
 } "" [expr {$y - 2.0}]]
+
+# vbp and vbn diodes and the vbn feed, each a stack of five-finger units, in rows of their own
+# XMB3 and XMB8 alternate along their row so that the two stacks match.
+set y [row {
+    {xmb3a p_20x2 {D0 B3S1 S1 VDDA G0 VBP}}
+    {xmb8a p_20x2 {D0 B8S1 S1 VDDA G0 VBP}}
+    {xmb3b p_20x2 {D0 B3S2 S1 B3S1 G0 VBP}}
+    {xmb8b p_20x2 {D0 B8S2 S1 B8S1 G0 VBP}}
+    {xmb3c p_20x2 {D0 B3S3 S1 B3S2 G0 VBP}}
+    {xmb8c p_20x2 {D0 B8S3 S1 B8S2 G0 VBP}}
+    {xmb3d p_20x2 {D0 B3S4 S1 B3S3 G0 VBP}}
+    {xmb8d p_20x2 {D0 B8S4 S1 B8S3 G0 VBP}}
+    {xmb3e p_20x2 {D0 VBP S1 B3S4 G0 VBP}}
+    {xmb8e p_20x2 {D0 VBN S1 B8S4 G0 VBP}}
+} VDDA [expr {$y - 2.0}]]
+
+set y [row {
+    {xmr1a n_20x2 {D0 R1S1 S1 VSS G0 VBN}}
+    {xmr1b n_20x2 {D0 R1S2 S1 R1S1 G0 VBN}}
+    {xmr1c n_20x2 {D0 R1S3 S1 R1S2 G0 VBN}}
+    {xmr1d n_20x2 {D0 R1S4 S1 R1S3 G0 VBN}}
+    {xmr1e n_20x2 {D0 R1S5 S1 R1S4 G0 VBN}}
+    {xmr1f n_20x2 {D0 R1S6 S1 R1S5 G0 VBN}}
+    {xmr1g n_20x2 {D0 R1S7 S1 R1S6 G0 VBN}}
+    {xmr1h n_20x2 {D0 R1S8 S1 R1S7 G0 VBN}}
+    {xmr1i n_20x2 {D0 R1S9 S1 R1S8 G0 VBN}}
+    {xmr1j n_20x2 {D0 VBN S1 R1S9 G0 VBN}}
+} VSS [expr {$y - 2.0}]]
 
 # spines and port labels
 set ports {VDDA VDDD VSS IR VCM SETTLE VG S2 SA VBN VBP VBNC VBPC SETN SETP}
