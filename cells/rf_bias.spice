@@ -14,7 +14,8 @@ XMK2 N IR NY VSS sg13_hv_nmos w=2u l=2u $ holds XMK1 at the VDS of XMQ1
 * The VBP and VBN diodes and XMB8 set the tail current of every channel, and with the pair's body
 * on TAIL their flicker reaches INN through XMI1's gate-to-body capacitance. Each is therefore an
 * array of units, as many in series as in parallel, which keeps the unit's W/L and its 2 um
-* segments for the mirrors and divides the flicker current by the number of units.
+* segments for the mirrors and divides the flicker current by the number of units. The stack
+* puts VBN about 3 mV above a single unit's, so mirrors of one unit's length carry about 4 % more.
 XMB1 BY Q VSS VSS sg13_hv_nmos w=2u l=40u $ copy of XMQ1, 0.5 uA
 XMB2 VBP IR BY VSS sg13_hv_nmos w=2u l=2u $ cascode keeps the copy exact
 XMB3A B3S1 VBP VDDA VDDA sg13_hv_pmos w=20u l=2u ng=5 $ VBP diode, 0.5 uA, 25 units, five wide
