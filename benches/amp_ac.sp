@@ -34,6 +34,8 @@ xfollow vdda vddd 0 out 0 vbn vbp col rf_follow
 vcol col 0 1.9
 
 .nodeset v(xamp.inn)=2.4 v(out)=2.4
+* bias lines, whose stacked diodes the operating point can otherwise lose in a mismatch sample
+.nodeset v(vbn)=0.7 v(vbp)={vdd-0.8}
 * inner nodes of M1, which the operating point otherwise loses at 0 C
 .nodeset v(xamp.m1_1)=2.4 v(xamp.m1_2)=2.4 v(xamp.m1_3)=2.4 v(xamp.m1_4)=2.4 v(xamp.m1_5)=2.4 v(xamp.m1_6)=2.4 v(xamp.m1_7)=2.4 v(xamp.m1_8)=2.4 v(xamp.m1_9)=2.4 v(xamp.m1_10)=2.4 v(xamp.m1_11)=2.4 v(xamp.m1_12)=2.4 v(xamp.m1_13)=2.4 v(xamp.m1_14)=2.4 v(xamp.m1_15)=2.4 v(xamp.m1_16)=2.4 v(xamp.m1_17)=2.4 v(xamp.m1_18)=2.4 v(xamp.m1_19)=2.4
 
