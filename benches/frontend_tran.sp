@@ -59,6 +59,8 @@ csample samp 0 10p
 * 20 ns limit stopped at ff_hot with a timestep too small.
 .tran 5n {tstop} 0 10n
 .nodeset v(xtop.out1)=2.4 v(xtop.out2)=2.4 v(xtop.out3)=2.4 v(xtop.out4)=2.4
+* bias lines, whose stacked diodes the operating point otherwise loses
+.nodeset v(xtop.vbn)=0.7 v(xtop.vbp)={vdd-0.8}
 .nodeset v(xtop.xamp1.inn)=2.4 v(xtop.xamp2.inn)=2.4 v(xtop.xamp3.inn)=2.4 v(xtop.xamp4.inn)=2.4
 * inner nodes of each M1, which the operating point otherwise loses at 0 C
 .nodeset v(xtop.xamp1.m1_1)=2.4 v(xtop.xamp1.m1_2)=2.4 v(xtop.xamp1.m1_3)=2.4 v(xtop.xamp1.m1_4)=2.4 v(xtop.xamp1.m1_5)=2.4 v(xtop.xamp1.m1_6)=2.4 v(xtop.xamp1.m1_7)=2.4 v(xtop.xamp1.m1_8)=2.4 v(xtop.xamp1.m1_9)=2.4 v(xtop.xamp1.m1_10)=2.4 v(xtop.xamp1.m1_11)=2.4 v(xtop.xamp1.m1_12)=2.4 v(xtop.xamp1.m1_13)=2.4 v(xtop.xamp1.m1_14)=2.4 v(xtop.xamp1.m1_15)=2.4 v(xtop.xamp1.m1_16)=2.4 v(xtop.xamp1.m1_17)=2.4 v(xtop.xamp1.m1_18)=2.4 v(xtop.xamp1.m1_19)=2.4
