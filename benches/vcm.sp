@@ -25,6 +25,8 @@ xelectrode tissue in electrode
 
 * bias loop and one channel
 xbias vdda vddd vss ir vcm settle vg s2 s2 vbn vbp vbnc vbpc setn setp rf_bias
+* the power-up flag as after the first settle, a state that an operating point cannot tell apart
+.nodeset v(xbias.f)=0
 xamp vdda vss in vcm vg vbn vbp vbnc vbpc setn setp out out rf_amp
 
 * well junctions that Magic does not extract, as in ground_coupling
@@ -49,6 +51,9 @@ vcol col vss 1.9
 .nodeset v(xamp.inn)=2.4 v(out)=2.4
 * inner nodes of M1, which the operating point otherwise loses at 0 C
 .nodeset v(xamp.m1_1)=2.4 v(xamp.m1_2)=2.4 v(xamp.m1_3)=2.4 v(xamp.m1_4)=2.4 v(xamp.m1_5)=2.4 v(xamp.m1_6)=2.4 v(xamp.m1_7)=2.4 v(xamp.m1_8)=2.4 v(xamp.m1_9)=2.4 v(xamp.m1_10)=2.4 v(xamp.m1_11)=2.4 v(xamp.m1_12)=2.4 v(xamp.m1_13)=2.4 v(xamp.m1_14)=2.4 v(xamp.m1_15)=2.4 v(xamp.m1_16)=2.4 v(xamp.m1_17)=2.4 v(xamp.m1_18)=2.4 v(xamp.m1_19)=2.4
+
+* bias lines, whose stacked diodes the operating point can otherwise lose
+.nodeset v(vbn)=0.7 v(vbp)={vdd-0.8}
 
 .control
 optran 1 1 1 0 0 0

@@ -46,6 +46,11 @@ BENCH_FIGURES = {
     "vcm": [
         ("vcm_swing_pct", "VCM's movement against VSS through 10 kohm, sixteen channels", "%"),
     ],
+    "amp_noise": [
+        ("shared_uv2", "noise of the shared bias lines (every rf_bias device), common to every channel", "uV2"),
+        ("tail_uv2", "noise of the tail line (VBN and VBP diodes, XMB8, the tail device)", "uV2"),
+        ("total_uv2", "input-referred noise power, 1 Hz to 10 kHz", "uV2"),
+    ],
     "ground_coupling": [
         ("vdda_rejection_1k_db", "VDDA to OUT at 1 kHz, referred to the input", "dB"),
         ("vdda_rejection_100k_db", "VDDA to OUT at 100 kHz, referred to the input", "dB"),
