@@ -188,6 +188,26 @@ Virtual ground on the substrate
    source-to-body bias the pair's slope factor grows, so the input-referred noise rose from
    4.39 to 4.96 uV (tt, extracted) and the low-pass corner fell from 10.0 to 9.3 kHz.
 
+Tail line's noise through the isolbox
+   With the pair's body on TAIL, TAIL's noise reaches INN through XMI1's gate-to-body
+   capacitance while XMI2's gate sits on the stiff VCM. amp_noise's device split gave the tail
+   line (the VBN diode XMR1, XMB8 and the VBP diode XMB3 in rf_bias, and XMT) 4.00 of 24.57 uV2
+   at tt, extracted, most of it XMR1's flicker (2.52 uV2), and the line is common to every
+   channel. The VBN and VBP diodes and XMB8 are now square stacks of the 2 um unit (100, 25 and
+   25 units) and XMT is two long, which keeps every mirror's W/L and divides the flicker current
+   by the number of units: 0.274 of 21.00 uV2 (4.58 uV). A first sizing of 16 units gave about
+   0.51 uV2 extracted, because the extracted INN-to-TAIL wiring raises the share by about 1.44
+   against the schematic and each diode keeps a white floor near 0.04 uV2 that area does not
+   remove. The stack puts VBN about 3 mV higher, so the mirrors of one unit's length carry about
+   4 % more.
+
+Operating point lost with the stacked bias diodes
+   After the stacks went in, hp_sensitivity's second mismatch sample at ss_cold and frontend_tran
+   at tt lost their operating point (gmin and source stepping failed), while bias_start still
+   started the loop at every corner. Nodesets on VBN (0.7 V) and VBP (VDDA less 0.8 V) in the
+   benches bring the operating point back without a change to the circuit. They move the
+   nominal corner by about 0.3 %.
+
 Fast settle
 -----------
 
