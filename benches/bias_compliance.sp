@@ -31,6 +31,8 @@ xelectrode tissue in electrode
 
 * bias loop, one channel and three more channels' M1 gate area
 xbias vdda vddd 0 ir vcm settle vg s2 s2 vbn vbp vbnc vbpc setn setp rf_bias
+* the power-up flag as after the first settle, a state that an operating point cannot tell apart
+.nodeset v(xbias.f)=0
 xamp vdda 0 in vcm vg vbn vbp vbnc vbpc setn setp out out rf_amp
 xm1b vcm vg vcm vcm sg13_hv_pmos w=1u l=40u
 xm1c vcm vg vcm vcm sg13_hv_pmos w=1u l=40u

@@ -5,9 +5,12 @@ bias_start: start-up of the gate-bias loop on a supply ramp
 vcm 0 vss dc 2.4 pwl(0 0 10u 0 110u 2.4)
 
 * supply and common mode ramp together in 100 us; the ptat currents follow the supply
+* SETTLE is high from VDDD's rise and falls 20 ms later, as the power-up rule asks, so the
+* gate line settles after the sink on VG lets go.
+.param trelease = 20m
 vdd vdda vss dc {vdd} pwl(0 0 10u 0 110u {vdd})
 vddd vddd vss {vddd}
-vsettle settledrive vss 0
+vsettle settledrive vss dc 0 pwl(0 {vddd} {trelease} {vddd} {trelease+2n} 0)
 rsettle settledrive settle 1k
 bir vdda ir i=0.5u*(temper+273.15)/310.15*v(vdda,vss)/{vdd}
 bi1 vg vss i=30p*(temper+273.15)/310.15*v(vdda,vss)/{vdd}

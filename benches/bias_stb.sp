@@ -11,6 +11,8 @@ bi1 vg 0 i=30p*(temper+273.15)/310.15
 
 * bias loop with four channels' M1 gate area on VG
 xbias vdda vddd 0 ir vcm settle vg s2 sa vbn vbp vbnc vbpc setn setp rf_bias
+* the power-up flag as after the first settle, a state that an operating point cannot tell apart
+.nodeset v(xbias.f)=0
 xm1a vcm vg vcm vcm sg13_hv_pmos w=1u l=40u
 xm1b vcm vg vcm vcm sg13_hv_pmos w=1u l=40u
 xm1c vcm vg vcm vcm sg13_hv_pmos w=1u l=40u

@@ -12,6 +12,8 @@ bir vdda ir i=0.5u*(temper+273.15)/310.15
 bi1 vg 0 i=30p*(temper+273.15)/310.15
 vcm vcm 0 2.4
 xbias vdda vddd 0 ir vcm settle vg s2 s2 vbn vbp vbnc vbpc setn setp rf_bias
+* the power-up flag as after the first settle, a state that an operating point cannot tell apart
+.nodeset v(xbias.f)=0
 
 * column-like source, 50 ns edges
 vcol src 0 dc 2.55 pwl(0 2.55 1u 2.55 1.05u 1.25 5u 1.25 5.05u 2.55 9u 2.55)

@@ -1,9 +1,12 @@
 chan_start: channel started from zero supplies with SETTLE held high, then released, through the electrode
 
+* order 0 brings VDDD and SETTLE up before VDDA, order 1 brings them up 10 ms after VDDA
+.param order = 0
 .param tlogic = 110u
 .param tanalog = 1.01m
-.param trelease = 20m
-.param tstop = 0.42
+.param tlate = {order*(tanalog + 10m)}
+.param trelease = {20m + tlate}
+.param tstop = {0.42 + tlate}
 .param window = 0.2
 .csparam tanalog = {tanalog}
 .csparam trelease = {trelease}
@@ -20,8 +23,8 @@ vcm 0 vss dc 2.4 pwl(0 0 10u 0 {tanalog} 2.4)
 * The logic supply and SETTLE come up first. With VDDD rising over the analog ramp, the level
 * shifter's latch flipped at 0.4 to 0.5 V of VDDD and ngspice stopped with a timestep too small.
 vdd vdda vss dc {vdd} pwl(0 0 10u 0 {tanalog} {vdd})
-vddd vddd vss dc {vddd} pwl(0 0 10u 0 {tlogic} {vddd})
-vsettle settledrive vss dc 0 pwl(0 0 10u 0 {tlogic} {vddd} {trelease} {vddd} {trelease+2n} 0)
+vddd vddd vss dc {vddd} pwl(0 0 {tlate+10u} 0 {tlate+tlogic} {vddd})
+vsettle settledrive vss dc 0 pwl(0 0 {tlate+10u} 0 {tlate+tlogic} {vddd} {trelease} {vddd} {trelease+2n} 0)
 rsettle settledrive settle 1k
 bir vdda ir i=0.5u*(temper+273.15)/310.15*v(vdda,vss)/{vdd}
 bi1 vg vss i=30p*(temper+273.15)/310.15*v(vdda,vss)/{vdd}
@@ -32,6 +35,12 @@ btemp kelvin vss v=temper+273.15
 * transient stopped with a timestep too small at ff_hot and 37 C.
 vpace pace vss pulse(0 1 10u 0.1u 0.1u 0.15u 0.5u 2400)
 rpace pace vss 1meg
+* The same from VDDD's rise and from SETTLE's fall, where larger steps let the weak latch of F
+* in rf_bias change state within a single step.
+vpace_logic pace_logic vss pulse(0 1 {tlate+10u} 0.1u 0.1u 0.15u 0.5u 400)
+rpace_logic pace_logic vss 1meg
+vpace_release pace_release vss pulse(0 1 {trelease} 0.1u 0.1u 0.15u 0.5u 400)
+rpace_release pace_release vss 1meg
 
 * electrode, tissue on VCM
 .subckt electrode tissue site
@@ -43,6 +52,8 @@ xelectrode 0 in electrode
 
 * bias loop and one channel
 xbias vdda vddd vss ir 0 settle vg s2 s2 vbn vbp vbnc vbpc setn setp rf_bias
+* the power-up flag as after the first settle, a state that an operating point cannot tell apart
+.nodeset v(xbias.f)=-2.4
 xamp vdda vss in 0 vg vbn vbp vbnc vbpc setn setp out out rf_amp
 
 * the other three channels
@@ -147,7 +158,7 @@ meas tran inner_sum find inner at=$&topen
 meas tran in_open find v(in) at=$&topen
 let inner_charge_fc = 1e15*ac1.cnode*inner_sum
 let inner_charge_mv = 1000*ac1.cnode*inner_sum/200f
-let in_open_uv = 1e6*in_open
+let in_open_uv = 1e6*abs(in_open)
 echo "inner_charge_fc = $&inner_charge_fc"
 echo "inner_charge_mv = $&inner_charge_mv"
 echo "in_open_uv = $&in_open_uv"

@@ -50,6 +50,8 @@ vsettle settledrive 0 0
 rsettle settledrive settle 1k
 
 xtop vdda vddd 0 ir i1 vcm settle clk rst_n in1 in2 in3 in4 aout sync rf_top
+* the power-up flag as after the first settle, a state that an operating point cannot tell apart
+.nodeset v(xtop.xbias.f)=0
 
 * sample switch and capacitor
 rsample aout samp 100

@@ -27,6 +27,8 @@ xelectrode tissue in electrode
 
 * bias loop and one channel
 xbias vdda vddd vss ir vcm_bias settle vg s2 s2 vbn vbp vbnc vbpc setn setp rf_bias
+* the power-up flag as after the first settle, a state that an operating point cannot tell apart
+.nodeset v(xbias.f)=0
 xamp vdda vss in vcm_amp vg vbn vbp vbnc vbpc setn setp out out rf_amp
 
 * Magic extracts no well junction, so the kit's models stand in for the two that the channel

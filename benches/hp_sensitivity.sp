@@ -21,6 +21,8 @@ xelectrode tissue in electrode
 
 * bias loop and one channel
 xbias vdda vddd 0 ir vcm settle vg s2 sa vbn vbp vbnc vbpc setn setp rf_bias
+* the power-up flag as after the first settle, a state that an operating point cannot tell apart
+.nodeset v(xbias.f)=0
 * A's output current into S2 is the IR copy through R plus I1 through M2
 vsa sa s2 0
 xamp vdda 0 in vcm vg vbn vbp vbnc vbpc setn setp out out rf_amp

@@ -34,6 +34,8 @@ rpace pace vss 1meg
 
 * bias loop and one channel
 xbias vdda vddd vss ir 0 settle vg s2 s2 vbn vbp vbnc vbpc setn setp rf_bias
+* the power-up flag as after the first settle, a state that an operating point cannot tell apart
+.nodeset v(xbias.f)=-2.4
 xamp vdda vss in 0 vg vbn vbp vbnc vbpc setn setp out out rf_amp
 
 * the other three channels' M1 chains on VG and settle switches on SETN

@@ -18,6 +18,8 @@ vsig in vcm dc 0
 
 * bias loop and one channel
 xbias vdda vddd 0 ir vcm settle vg s2 s2 vbn vbp vbnc vbpc setn setp rf_bias
+* the power-up flag as after the first settle, a state that an operating point cannot tell apart
+.nodeset v(xbias.f)=0
 xamp vdda 0 in vcm vg vbn vbp vbnc vbpc setn setp out out rf_amp
 
 * three more channels' M1 gate area on VG, so the loop carries four channels

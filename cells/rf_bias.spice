@@ -79,11 +79,14 @@ XM2T VG VG S2 VCM sg13_hv_pmos w=1u l=2u
 * chains settle at its final value, and SETN rises at T's own slow rate through the switches'
 * cut-off. The channel charge of the switches therefore returns through them while they still
 * conduct. SETN ends near VCM plus the follower's source-gate voltage, or at VDDA.
-XINV SETTLEB SETTLE VDDD VSS sg13g2_inv_1 $ smallest kit inverter, drives one pull-down
-XMN5 LA SETTLE VSS VSS sg13_hv_nmos w=2u l=0.45u $ pulls down against the weak latch at 1.08 V
-XMN6 LB SETTLEB VSS VSS sg13_hv_nmos w=2u l=0.45u $ pulls down against the weak latch at 1.08 V
-XMP5 LA LB VDDA VDDA sg13_hv_pmos w=0.3u l=6u $ weak so the pull-downs win at ss and 0 C
-XMP6 LB LA VDDA VDDA sg13_hv_pmos w=0.3u l=6u $ weak so the pull-downs win at ss and 0 C
+* LA and LB are pulled up from VDDA alone and pulled down from the logic supply, so while VDDD
+* is absent LB is high (the settle state) and LA is high (no SETTLE seen). Neither is a latch,
+* so no power-up race decides them.
+XINV SETTLEB SETTLE VDDD VSS sg13g2_inv_1 $ smallest kit inverter, drives two gates
+XMN5 LA SETTLE VSS VSS sg13_hv_nmos w=2u l=0.45u $ pulls down against XMP5 at 1.08 V
+XMN6 LB SETTLEB VSS VSS sg13_hv_nmos w=2u l=0.45u $ pulls down against the 12 nA of XMP6
+XMP5 LA VSS VDDA VDDA sg13_hv_pmos w=0.3u l=6u $ always on, so LA follows VDDA from the start of its ramp
+XMP6 LB VBP VDDA VDDA sg13_hv_pmos w=0.3u l=6u $ 1/40 of a VBP unit, about 12 nA
 
 * gate line pulled down while SETTLE is high
 XMS1 SD VBN VSS VSS sg13_hv_nmos w=1u l=40u $ 1/40 of a VBN unit, about 12 nA
@@ -108,19 +111,31 @@ XMN7 T LB VSS VSS sg13_hv_nmos w=2u l=2u $ long, so its off-state leakage stays 
 * setn, a follower of T
 XMPF VSS T SETN VDDA sg13_hv_pmos w=0.3u l=6u $ drives the switch gates of every channel, whose load would slow the timer
 XMPC SETN VBP VDDA VDDA sg13_hv_pmos w=0.3u l=6u $ 1/40 of a VBP unit, about 12 nA
+XMN9 SETN LB VSS VSS sg13_hv_nmos w=1u l=0.45u $ holds SETN at VSS while LB is high, below the follower's reach
 
 * setp, low from power-up until SETTLE first falls
-* F comes up high with VDDA through XCF, and LA resets it once SETTLE is low. XSWI in each channel
-* then sets the electrode's charge at power-up only. After an overload with the tissue still
-* offset it would charge the electrode's 1.5 nF to the whole offset, which its 1 Gohm returns
-* to IN over seconds.
+* F comes up high with VDDA through XCF, XCFB and the skew of its latch. It is reset only while
+* ARM and SETTLEB are both high, which happens once SETTLE has been high with VDDD present and has
+* fallen again. A controller that holds SETTLE low through its own reset leaves ARM low, so the
+* flag waits for the first pulse. XSWI in each channel then sets the electrode's charge at
+* power-up only. After an overload with the tissue still offset it would charge the
+* electrode's 1.5 nF to the whole offset, which its 1 Gohm returns to IN over seconds.
 XCF F VDDA cap_cmim w=3u l=3u $ about 14 fF, several times the latch's own node capacitance
-XMF1 F FB VDDA VDDA sg13_hv_pmos w=0.3u l=6u $ weak latch, XMFR wins
+XCFB VSS FB cap_cmim w=3u l=3u $ holds FB toward VSS as XCF lifts F, FB on the bottom plate
+XMF1 F FB VDDA VDDA sg13_hv_pmos w=0.3u l=6u $ weak latch, the reset stack wins
 XMF2 FB F VDDA VDDA sg13_hv_pmos w=0.3u l=6u
 XMF3 F FB VSS VSS sg13_hv_nmos w=1u l=0.45u
-XMF4 FB F VSS VSS sg13_hv_nmos w=1u l=0.45u
-XMFR F LA VSS VSS sg13_hv_nmos w=2u l=0.45u $ reset whenever SETTLE is low
+XMF4 FB F VSS VSS sg13_hv_nmos w=2u l=0.45u $ twice XMF3, so FB stays low while VDDA ramps
 XMN8 SETP F VSS VSS sg13_hv_nmos w=1u l=0.45u
 XMP8 SETP F VDDA VDDA sg13_hv_pmos w=2u l=0.4u
+
+* arm, high while SETTLE is high and for about two microseconds after it falls
+* XMH2's 25 nA discharges XCA slowly, so ARM and SETTLEB overlap long enough for the flag to
+* flip when SETTLE falls. While VDDA ramps, LA follows it and XMH1 stays off.
+XMH1 ARM LA VDDA VDDA sg13_hv_pmos w=0.3u l=6u
+XMH2 ARM VBN VSS VSS sg13_hv_nmos w=0.3u l=6u $ about 25 nA
+XCA ARM VSS cap_cmim w=3u l=3u $ about 14 fF, sets the overlap and holds ARM against coupling from FR
+XMFS F SETTLEB FR VSS sg13_hv_nmos w=2u l=0.45u $ reset stack, SETTLEB on top so that ARM's rise does not reach F
+XMFR FR ARM VSS VSS sg13_hv_nmos w=1u l=0.45u
 
 .ends

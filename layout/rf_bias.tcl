@@ -74,6 +74,9 @@ unit n_2x045 sg13_hv_nmos [dict merge $mos {w 2 l 0.45}]
 rect m1 -0.085 -1.3 0.085 1.3
 unit n_1x045 sg13_hv_nmos [dict merge $mos {w 1 l 0.45}]
 rect m1 -0.085 -0.8 0.085 0.8
+unit n_03x6 sg13_hv_nmos [dict merge $mos {w 0.3 l 6}]
+rect m1 -3.34 -0.3 -3.17 0.3
+rect m1 3.17 -0.3 3.34 0.3
 unit cap_t cap_cmim {w 6 l 6}
 unit cap_f cap_cmim {w 3 l 3}
 unit r_1x345 rhigh {w 1 l 34.5 bar 0 guard 0}
@@ -90,7 +93,7 @@ load rf_bias
 
 # nets that run vertically on metal4 at the right-hand side
 # The settle logic keeps to its own end, with VDDD and VSS between it and the bias lines.
-set spines {SETP F FB SETN LB LA SETTLE T VDDD VSS N VDDA VCM IR VBP VBN VBNC VBPC AD1 AD2 VG S2 SA CZ}
+set spines {ARM SETP F FB SETN LB LA SETTLE T VDDD VSS N VDDA VCM IR VBP VBN VBNC VBPC AD1 AD2 VG S2 SA CZ}
 
 # every item places one unit; its pins either drop onto the row's own ring bar or onto a
 # channel track below the row
@@ -284,6 +287,48 @@ rect m3 [expr {$cxf - 1.75}] [expr {$cyf - 1.75}] [expr {[spine_x VDDA] + 0.15}]
 via via3 [spine_x VDDA] [expr {$cyf - 1.5}]
 lappend spine_y(VDDA) [expr {$cyf - 1.5}]
 
+# arm capacitor above the flag capacitor, bottom plate on VSS, both taken to their spines on metal3
+set cya [expr {$cyf + 6}]
+box values $cxf $cya $cxf $cya
+getcell rf_bias_cap_f child 0 0
+identify xca
+rect m6 [expr {$cxf - 1.0}] [expr {$cya - 0.82}] [expr {$cxf + 5.0}] [expr {$cya + 0.82}]
+via via5 [expr {$cxf + 4.2}] $cya 0.4
+rect m5 [expr {$cxf + 3.5}] [expr {$cya - 0.7}] [expr {$cxf + 4.9}] [expr {$cya + 0.7}]
+via via4 [expr {$cxf + 4.2}] $cya
+rect m4 [expr {$cxf + 3.9}] [expr {$cya - 0.3}] [expr {$cxf + 4.5}] [expr {$cya + 0.3}]
+via via3 [expr {$cxf + 4.2}] $cya
+rect m3 [expr {$cxf + 3.95}] [expr {$cya - 0.25}] [expr {[spine_x ARM] + 0.15}] [expr {$cya + 0.25}]
+via via3 [spine_x ARM] $cya
+lappend spine_y(ARM) $cya
+via via4 [expr {$cxf - 1.5}] [expr {$cya - 1.5}]
+rect m4 [expr {$cxf - 1.8}] [expr {$cya - 1.8}] [expr {$cxf - 1.2}] [expr {$cya - 1.2}]
+via via3 [expr {$cxf - 1.5}] [expr {$cya - 1.5}]
+rect m3 [expr {$cxf - 1.75}] [expr {$cya - 1.75}] [expr {[spine_x VSS] + 0.15}] [expr {$cya - 1.25}]
+via via3 [spine_x VSS] [expr {$cya - 1.5}]
+lappend spine_y(VSS) [expr {$cya - 1.5}]
+
+# flag capacitor on FB below the flag capacitor, top plate on VSS, bottom plate on FB
+set cyb [expr {$cyf - 6}]
+box values $cxf $cyb $cxf $cyb
+getcell rf_bias_cap_f child 0 0
+identify xcfb
+rect m6 [expr {$cxf - 1.0}] [expr {$cyb - 0.82}] [expr {$cxf + 5.0}] [expr {$cyb + 0.82}]
+via via5 [expr {$cxf + 4.2}] $cyb 0.4
+rect m5 [expr {$cxf + 3.5}] [expr {$cyb - 0.7}] [expr {$cxf + 4.9}] [expr {$cyb + 0.7}]
+via via4 [expr {$cxf + 4.2}] $cyb
+rect m4 [expr {$cxf + 3.9}] [expr {$cyb - 0.3}] [expr {$cxf + 4.5}] [expr {$cyb + 0.3}]
+via via3 [expr {$cxf + 4.2}] $cyb
+rect m3 [expr {$cxf + 3.95}] [expr {$cyb - 0.25}] [expr {[spine_x VSS] + 0.15}] [expr {$cyb + 0.25}]
+via via3 [spine_x VSS] $cyb
+lappend spine_y(VSS) $cyb
+via via4 [expr {$cxf - 1.5}] [expr {$cyb - 1.5}]
+rect m4 [expr {$cxf - 1.8}] [expr {$cyb - 1.8}] [expr {$cxf - 1.2}] [expr {$cyb - 1.2}]
+via via3 [expr {$cxf - 1.5}] [expr {$cyb - 1.5}]
+rect m3 [expr {$cxf - 1.75}] [expr {$cyb - 1.75}] [expr {[spine_x FB] + 0.15}] [expr {$cyb - 1.25}]
+via via3 [spine_x FB] [expr {$cyb - 1.5}]
+lappend spine_y(FB) [expr {$cyb - 1.5}]
+
 set y -2
 set y [row {
     {xmb3 p_4x2 {D VBP G VBP S VDDA}}
@@ -294,13 +339,14 @@ set y [row {
     {xma5 p_8x8 {D AD2 G AD1 S VDDA}}
     {xma6a p_12x8 {D SA G AD2 S VDDA}}
     {xma6b p_12x8 {D SA G AD2 S VDDA}}
-    {xmp5 p_03x6 {D LA G LB S VDDA}}
-    {xmp6 p_03x6 {D LB G LA S VDDA}}
+    {xmp5 p_03x6 {D LA G VSS S VDDA}}
+    {xmp6 p_03x6 {D LB G VBP S VDDA}}
     {xmp8 p_2x04 {D SETP S VDDA}}
     {xmpf p_03x6 {D VSS G T S SETN}}
     {xmpc p_03x6 {D SETN G VBP S VDDA}}
     {xmf1 p_03x6 {D F G FB S VDDA}}
     {xmf2 p_03x6 {D FB G F S VDDA}}
+    {xmh1 p_03x6 {D ARM G LA S VDDA}}
 } VDDA $y]
 gate_up xmp8 p_2x04 F -1.4
 
@@ -376,8 +422,11 @@ set y [row {
     {xmn6 n_2x045 {D LB G SETTLEB S VSS}}
     {xmn8 n_1x045 {D SETP G F S VSS}}
     {xmf3 n_1x045 {D F G FB S VSS}}
-    {xmf4 n_1x045 {D FB G F S VSS}}
-    {xmfr n_2x045 {D F G LA S VSS}}
+    {xmf4 n_2x045 {D FB G F S VSS}}
+    {xmfs n_2x045 {D F G SETTLEB S FR}}
+    {xmfr n_1x045 {D FR G ARM S VSS}}
+    {xmn9 n_1x045 {D SETN G LB S VSS}}
+    {xmh2 n_03x6 {D ARM G VBN S VSS}}
 } VSS [expr {$y - 1.0}]]
 set xleft 0
 

@@ -39,7 +39,7 @@ vcol col 0 1.9
 """
 
 NODESETS = ".nodeset v(xamp.inn)=2.4 v(out)=2.4\n.nodeset " + " ".join(
-    f"v(xamp.m1_{k})=2.4" for k in range(1, 20)) + "\n"
+    f"v(xamp.m1_{k})=2.4" for k in range(1, 20)) + "\n" + ".nodeset v(xbias.f)=0\n"
 
 BIAS = "xbias vdda vddd 0 ir vcm settle vg s2 s2 vbn vbp vbnc vbpc setn setp rf_bias\n"
 
