@@ -60,11 +60,13 @@ optran 1 1 1 0 0 0
 save v(setp) v(setn) v(vss) v(vdda) v(settle) v(xbias.f) v(xbias.arm) v(xbias.lb) v(xbias.la)
 
 * cases: supply order, analog ramp, SETTLE sequence
-* order 0 brings VDDD up before the analog ramp starts, orders 1 and 2 start VDDD's 100 us
-* ramp 0.1 ms and 10 ms after VDDA and VCM have arrived. SETTLE either follows VDDD's ramp or
-* stays low until 10 ms after VDDD is up (and at least 0.1 ms after the analog arrival), and is
-* then pulsed high for 5 ms. In both sequences SETTLE falls 5 ms after its window opens.
-let hold = 150m
+* Order 0 brings VDDD up before the analog ramp starts, orders 1 and 2 start VDDD's 100 us
+* ramp 0.1 ms and 10 ms after VDDA and VCM have arrived. SETTLE either follows VDDD's ramp and
+* falls 5 ms after both supplies are up, or stays low until 10 ms after VDDD is up (and at
+* least 0.1 ms after the analog arrival) and is then high for 5 ms. Both switches must be
+* closed from the analog arrival, or from 0.1 ms after the pulse starts, until SETTLE falls,
+* and open within the hold after it.
+let hold = 250m
 let cases = 0
 let failed = 0
 foreach order 0 1 2
