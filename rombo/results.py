@@ -139,8 +139,8 @@ def bench_figures(spec, corners, wanted=None):
             if place is None:
                 continue
             printed = {}
-            # a deck's output and its script's go to run.log, a command bench's to command.log
-            for log in (run / "run.log", run / "command.log"):
+            # a deck's output goes to run.log, its script's to post.log, a command bench's to command.log
+            for log in (run / "run.log", run / "post.log", run / "command.log"):
                 if not log.is_file():
                     continue
                 printed.update(read_printed(log, {name for name, _, _ in figures}))

@@ -66,13 +66,15 @@ def run_failure(log_text):
 
 
 def run_folder_label(folder_name, corner):
-    """tt_temp_50 -> 'temp=50' under corner tt; the corner's own run -> ''."""
+    """tt_temp_50_order_1 -> 'temp=50 order=1' under corner tt; the corner's own run -> ''."""
     if folder_name == corner:
         return ""
-    prefix = corner + "_temp_"
-    if not folder_name.startswith(prefix):
+    if not folder_name.startswith(corner + "_"):
         raise ValueError(f"unexpected run folder {folder_name} under corner {corner}")
-    return "temp=" + folder_name[len(prefix):]
+    words = folder_name[len(corner) + 1:].split("_")
+    if len(words) % 2 or not all(words):
+        raise ValueError(f"unexpected run folder {folder_name} under corner {corner}")
+    return " ".join(f"{name}={value}" for name, value in zip(words[::2], words[1::2]))
 
 
 def collect(out_folder, corner, bench):

@@ -62,3 +62,11 @@ def test_a_clean_run_has_no_failure():
 def test_an_error_figure_name_is_no_failure():
     assert crossings.run_failure("error_1v25_mv = -0.086\n") is None
     assert crossings.run_failure("Error: no such vector\n") == "Error: no such vector"
+
+
+def test_run_folders_with_parameters():
+    assert crossings.run_folder_label("tt_temp_50_order_1", "tt") == "temp=50 order=1"
+    assert crossings.run_folder_label("ss_bcs_temp_0", "ss_bcs") == "temp=0"
+    for bad in ("tt_temp", "ff_hot_temp_50", "tt__50"):
+        with pytest.raises(ValueError):
+            crossings.run_folder_label(bad, "tt")
