@@ -658,7 +658,39 @@ sign-off run that README's results name.
      - Fix
      - Test or run
      - State
-S1_ROWS
+   * - S1, Q1, Q3
+     - With VDDD after VDDA, the LA/LB latch came up with LA high, cleared the power-up flag F
+       and XSWI never closed (F at 0 V in 24 of 24 runs, extracted rf_bias). chan_start at tt
+       opened the switches with IN 43 uV off VCM, which the electrode returns at up to 57 times
+       at OUT after the 200 ms window. A bench that reads gate levels only, or one fault of one
+       half of the repair, would pass a late or weak first settle.
+     - serious
+     - LA and LB are pulled up from VDDA alone and down from the logic, so the circuit is in the
+       settle state whenever VDDD is absent; XMN9 holds SETN at VSS while LB is high. F is reset
+       only through SETTLEB and ARM, which SETTLE high charges, so only the first fall of SETTLE
+       with VDDD present clears it.
+     - powerup_settle (24 cases: VDDD before VDDA, 0.1 ms and 10 ms after it; ramps of 10 us to
+       100 ms; SETTLE high from VDDD's rise or pulsed after 10 ms low) at every corner;
+       chan_start and chan_start_in_open in both orders at every corner and temperature;
+       fault settle_latch_unset (20 of 24 cases fail at tt). With the reset's new condition
+       removed alone, 20 of 24 fail; with the old latch restored alone, 0 of 24 fail, because T
+       starts at VSS and the new reset guards F, so that half is masked (one run each at tt,
+       extracted).
+     - fixed
+   * - S2, Q2, Q4
+     - The isolbox cost half a microvolt of noise: the tail line (VBN and VBP diodes, XMB8, XMT)
+       carried 4.00 of 24.57 uV2 at tt, extracted, through XMI1's gate-to-body capacitance, and
+       it is common to every channel. A slow filter at the tail would drift after the switches
+       open and fail the release.
+     - moderate
+     - No filter. The VBN and VBP diodes and XMB8 are square stacks of the 2 um unit (100, 25 and
+       25 units) and XMT is two long, so the mirrors keep their ratios and the flicker current
+       falls with the number of units. The tail line leaves 0.274 uV2 at tt (bar 0.4), the
+       shared lines 0.297 uV2, and the total is 4.58 uV. The pair's larger slope factor (about
+       2 uV2) stays as the price of ground coupling's margin (-47.3 dB against -40 dB).
+     - amp_noise's tail_uv2, shared_uv2 and total_uv2 at every corner (bench figures), noise,
+       ground_coupling and chan_start rows
+     - fixed; noise stretch row still missed
    * - S3, Q5
      - The datasheet described an earlier circuit: its generated table came from an old run,
        README cited a run defined nowhere, cell sizes, the IR and I1 tolerances and the power-up
@@ -676,4 +708,17 @@ S1_ROWS
        vcm_source (VCM through 10 kohm). Figures that CI does not make (schematic column,
        crossings, records, hp terms, plots) name their make target and commit.
      - .ci/run's results step; tests/test_results.py
+     - fixed
+   * - S4
+     - The model bench failed at ff_hot on the extracted core: the block run m1b, femtoamperes into
+       INN at abstol 1e-17, lost its third operating point (12.5 fA) through every fallback,
+       because Newton could not find the settle path's femtoampere nodes from its default start.
+     - serious
+     - A rest run takes the channel with SETTLE high and sweeps SETTLE down in 60 DC steps, each
+       from the last, and every injection run starts each circuit node from its end through
+       .nodeset, so a latch that remembers a settle pulse starts where the pulse leaves it. The
+       strong-inversion and switch currents are reached in one DC sweep. The circuit and the
+       refusal of a point that fell back to gmin or source stepping are unchanged.
+     - model at every corner in the sign-off run; m2_ten_units (model_hp_corner missed at
+       1.239 Hz at ff_hot, ``signoff sim`` on a patched copy)
      - fixed

@@ -288,6 +288,40 @@ Electrode charge set by IN's parasitics
    persists after an overload, which the 1 Gohm then returns to IN over seconds, so rf_bias
    drives its gate SETP from a flag that power-up sets and the first fall of SETTLE clears.
 
+First settle lost with VDDD after VDDA
+   With VDDD at 0 V neither pull-down of the LA/LB latch acted, the weak latch came up with LA
+   at VDDA, XMFR cleared the power-up flag F during the analog ramp, and XSWI never closed: IN
+   was 43 uV off VCM when the switches opened (chan_start, tt), which the electrode returns over
+   seconds at up to 57 times at OUT. LA and LB are no longer a latch. Each is pulled up from
+   VDDA alone (XMP5 always on, XMP6 a 12 nA copy of VBP) and pulled down from the logic, so the
+   circuit is in the settle state whenever VDDD is absent. F is reset through a stack of SETTLEB
+   and ARM, a node that SETTLE high charges and that holds for about 2 us after it falls, so
+   only the first fall of SETTLE with VDDD present clears it, and a controller that holds SETTLE
+   low through its own reset leaves F set.
+
+SETN only 0.94 V below VCM during settle
+   The PMOS follower XMPF that drives SETN from T has its body on VDDA, and its body effect left
+   SETN 0.94 V below VCM with T at VSS (tt), against the 1 V that closes the switches firmly.
+   XMN9 (1/0.45 um, gate LB) now holds SETN at VSS while LB is high.
+
+Power-up flag lost with VDDD first and SETTLE low
+   Early in the analog ramp LA lagged VDDA by about 80 mV, so ARM sat about 90 mV up and the
+   reset device leaked against F's weak latch. XMP5 is always on, the reset device is 1/0.45 um,
+   and XMF4 is twice XMF3 with a capacitor XCFB holding FB toward VSS as XCF holds F toward VDDA,
+   so the flag's preset has a margin in both devices and capacitors.
+
+Power-up flag flipped within one time step
+   At VDDD's and SETTLE's edges F jumped to the other state, or stopped at its metastable point,
+   within one 10 to 50 us step of the transient, while steps of 0.05 to 1 us kept it set. The
+   benches pace the step with 0.5 us edges around each logic edge and set trtol=1 and
+   chgtol=1e-17 after every reset, because options set before a reset in .control are silently
+   dropped. In the circuit, SETTLEB's device sits on top of the reset stack, so ARM's rise
+   cannot share F's charge through the stack's middle node.
+
+Switches open late at ss_cold
+   With VDDA at 3.0 V only 0.6 V above VCM, SETN passes VCM plus 0.5 V 196 ms after SETTLE falls
+   at ss_cold (extracted). powerup_settle allows 250 ms, and the datasheet states that time.
+
 SETN coupled to INN on its way to the input switch
    SETN's first route to XSWI ran in the gap between the C3 array and the C1 array, under the
    C1 array's INN bar, and up the left edge. It had 0.72 fF to INN, and SETN's rise past cut-off
