@@ -98,7 +98,10 @@ doc-plots: doc-frame doc-curves doc-layout doc-timing
 $(FRONTEND_RUNS)/tt/frontend_tran.txt:
 	$(MAKE) frontend CORNER=tt
 
-doc-frame: $(FRONTEND_RUNS)/tt/frontend_tran.txt
+# FRAME_RUNS may name frontend_tran's folder in a sign-off run instead
+FRAME_RUNS ?= $(FRONTEND_RUNS)
+
+doc-frame: $(FRAME_RUNS)/tt/frontend_tran.txt
 	python3 -m rombo.plot_frontend $< doc/aout_frame.png
 
 # gain, noise and corner curves, from a run of amp_ac and amp_noise at every corner (`make signoff`)
@@ -117,7 +120,7 @@ doc-layout: layout $(SEQ_GDS)
 
 # power-up and SETTLE timing
 doc-timing:
-	python3 scripts/powerup_timing.py -o doc/powerup_timing.png
+	python3 scripts/powerup_timing.py --runs $(SIGNOFF_SPEC)/chan_start -o doc/powerup_timing.png
 
 clean:
 	rm -rf build

@@ -140,17 +140,18 @@ tran 10u $&tstop 0 50u
 let offset = v(out) - v(xamp.inn)
 
 * record for the datasheet's power-up figure, every level against VSS
-let vdda = v(vdda) - v(vss)
-let vddd = v(vddd) - v(vss)
-let settle = v(settle) - v(vss)
-let setn = v(setn) - v(vss)
-let setp = v(setp) - v(vss)
-let vcm = 0 - v(vss)
-let offset_mv = 1000*offset
-let in_uv = 1e6*v(in)
+* The names differ from the nodes', which a vector of the same name would hide from later lines.
+let rec_vdda = v(vdda) - v(vss)
+let rec_vddd = v(vddd) - v(vss)
+let rec_settle = v(settle) - v(vss)
+let rec_setn = v(setn) - v(vss)
+let rec_setp = v(setp) - v(vss)
+let rec_vcm = 0 - v(vss)
+let rec_offset_mv = 1000*offset
+let rec_in_uv = 1e6*v(in)
 set wr_singlescale
 set wr_vecnames
-wrdata chan_start.txt vdda vddd settle setn setp vcm offset_mv in_uv
+wrdata chan_start.txt rec_vdda rec_vddd rec_settle rec_setn rec_setp rec_vcm rec_offset_mv rec_in_uv
 let inner = v(xamp.m1_1)+v(xamp.m1_2)+v(xamp.m1_3)+v(xamp.m1_4)+v(xamp.m1_5)+v(xamp.m1_6)+v(xamp.m1_7)+v(xamp.m1_8)+v(xamp.m1_9)+v(xamp.m1_10)+v(xamp.m1_11)+v(xamp.m1_12)+v(xamp.m1_13)+v(xamp.m1_14)+v(xamp.m1_15)+v(xamp.m1_16)+v(xamp.m1_17)+v(xamp.m1_18)+v(xamp.m1_19) - 19*v(xamp.inn)
 
 * channel settled while SETTLE is high

@@ -372,42 +372,51 @@ Curves shows the window in each slot.
 Power-up and SETTLE
 -------------------
 
-SETTLE is not driven by the sequencer. The system raises it at power-up and after an overload.
-The benches ramp VDDD and SETTLE up within 0.1 ms and VDDA, VCM, IR and I1 together over 1 ms,
-all from the same start. Other orders were not run. SETTLE's level shifter takes its input on
-VDDD, so SETTLE takes effect only once VDDD is up. The bias loop settles about 3 ms after the
-supply ramp (bias_start, extracted core, four channels' chains on VG).
+SETTLE is not driven by the sequencer. The system raises it at power-up and pulses it after an
+overload. While SETTLE is high, the switch across C3 in every channel is closed and VG is pulled
+about 0.25 V low, so every M1 unit conducts several hundred times harder and the chains refill
+within milliseconds. When SETTLE falls, VG returns first, and rf_bias holds the switches closed
+for a time that ten M1 units set against a capacitor, so the hold follows the chains' own time
+constant over the corners and temperature (hold_ms under Performance). The switches then open
+slowly. From power-up until SETTLE first falls with VDDD present, a second switch from IN to VCM
+in every channel is closed as well, which leaves the electrode's double layer uncharged whatever
+IN's parasitic capacitance.
 
-.. list-table:: SETTLE
+.. list-table:: What the system must give
    :header-rows: 1
 
-   * - Use
-     - SETTLE high
-     - Switches open after SETTLE falls
-   * - power-up, SETTLE high from the supply ramp
-     - 19 ms after the ramp in chan_start; shorter holds were not run
-     - 27 ms (ff_hot, 50 C) to 141 ms (ss_cold, 0 C)
+   * - Event
+     - Requirement
+   * - power-up
+     - SETTLE high for at least 19 ms after VDDA, VCM, IR, I1 and VDDD are all up, then low
    * - after an overload
-     - a 20 ms pulse, which may start 10 ms after the overload
-     - 27 ms (ff_hot) to 140 ms (ss_cold)
+     - a SETTLE pulse of 20 ms, which may start 10 ms after the overload
+   * - after SETTLE falls
+     - the channels are at their operating point once the switches open, within 250 ms at every
+       corner
 
-While SETTLE is high, the switch across C3 in every channel is closed and VG is pulled about
-0.25 V low, so every M1 unit conducts several hundred times harder and the chains refill within
-2 ms. When SETTLE falls, VG returns first, and rf_bias holds the switches closed for a time that
-ten M1 units set against a capacitor, so the hold follows the chains' own time constant over
-the corners and temperature. The switches then open slowly. The first time SETTLE falls after
-power-up, a second switch from IN to VCM in every channel opens as well, which leaves the
-electrode's double layer uncharged whatever IN's parasitic capacitance. The output rests at its
-operating point through the hold. Figures are from chan_start and overload_settle on the
-extracted core.
+VDDD may come up before or after VDDA, and SETTLE may be high from VDDD's rise or held low
+through a controller's reset and then pulsed. Before VDDD arrives, rf_bias holds the settle state
+from VDDA alone, and only the first fall of SETTLE with VDDD present ends the first settle. The
+bench powerup_settle runs rf_bias alone (extracted) with sixteen channels' switch gates as its
+load in 24 cases: VDDD 0.1 ms before the analog ramp or 0.1 ms or 10 ms after it, analog ramps of
+10 us, 1 ms, 10 ms and 100 ms, and SETTLE either high from VDDD's rise or low for 10 ms and then
+pulsed. Its row counts the cases in which SETP and SETN do not hold both switches closed from
+VDDA's arrival (or the pulse) until SETTLE falls, or do not open them within 250 ms after. chan_start
+runs the whole channel through the electrode with VDDD before VDDA and with VDDD and SETTLE 10 ms
+after it. Other orders, ramps and sequences were not run.
+
+If SETTLE is never pulsed, the input switch stays closed: IN sits at VCM and OUT at its operating
+point, and the channel becomes a band-pass with its low corner near 2.4 kHz instead of the
+high-pass corner (amp_ac at tt with SETP held low, extracted core), for as long as SETTLE stays
+unpulsed. The first pulse ends it.
+
+The picture and table below are chan_start's own records at tt and 37 C in both orders, from
+``make doc-timing`` after a sign-off run.
 
 .. image:: powerup_timing.png
 
 .. include:: powerup_timing.rst
-
-t_hold and t_pulse are the times that chan_start and overload_settle run with, and both are set
-in the script that draws the figure and writes the table (``make doc-timing``). Shorter times
-were not run.
 
 Electrode drift
 ---------------
@@ -574,9 +583,9 @@ Threshold-cancelling bias
    drawn at 2/40 um for a mismatch sigma of 0.4 %.
 
 Fast settle
-   M1 is a line of twenty units, whose own time constant is 3.0 ms (ff_hot, 50 C), 5.6 ms (tt,
-   37 C) and 11.6 ms (ss_cold, 0 C) (chan_start, extracted, from the decay of the charge that
-   VG's return leaves on it while both ends are held). After a supply ramp
+   M1 is a line of twenty units, whose own time constant is several milliseconds and longest at
+   ss_cold and 0 C (chan_start prints it from the decay of the charge that VG's return leaves on
+   the chain while both ends are held). After a supply ramp
    or an overload its inner nodes sit far from INN, and below INN they refill at only one unit's
    current, which took 60 to 150 ms. SETTLE therefore pulls VG down while it is high, so the
    chains refill within milliseconds, and the switch across C3 stays closed while VG returns and

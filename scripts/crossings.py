@@ -129,6 +129,8 @@ def format_value(value):
 
 
 def write_report(results, mismatch, commands, path):
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                            text=True).stdout.strip() or "unknown"
     lines = [
         "Crossings",
         "=========",
@@ -138,7 +140,8 @@ def write_report(results, mismatch, commands, path):
         "``signoff sim " + CONFIG + " BENCH --corner CORNER --samples 0`` for each row below.",
         "Drawn cells are simulated from their extracted netlists, the others from their",
         "schematics. A figure that a run did not print reads 'not printed', and a failed run",
-        "reads 'failed' with its reason.",
+        "reads 'failed' with its reason. These runs were made at commit " + commit + ", and CI does",
+        "not run them.",
         "",
         ".. list-table:: Crossings",
         "   :header-rows: 1",

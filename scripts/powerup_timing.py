@@ -13,7 +13,9 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from rombo.datasheet import RunError  # noqa: E402
 from rombo.measure import crossings  # noqa: E402
+from rombo.results import corner_of  # noqa: E402
 from rombo.spicedata import read_wrdata  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -70,12 +72,16 @@ def draw(records, picture):
             axes.grid(alpha=0.3)
             axes.legend(fontsize=7, loc="upper right", framealpha=0.9)
         rows[0].set_title(ORDERS[order], fontsize=9)
-        rows[4].set_xlabel("time from power-up (ms); dashed: SETTLE falls, solid: switches open")
-        rows[3].set_ylim(-2, 2)
+        rows[4].set_xlabel("time from power-up (ms)")
+        # the ramp itself swings far wider than the settled offsets that matter
+        rows[3].set_ylim(-1, 1)
+        rows[4].set_ylim(-20, 20)
         if column == 0:
             for axes, unit in zip(rows, ("V", "V", "V", "mV", "uV")):
                 axes.set_ylabel(unit)
-    figure.tight_layout()
+    figure.text(0.5, 0.005, "grey lines: SETTLE falls (dashed), the switches open (solid)",
+                ha="center", fontsize=8)
+    figure.tight_layout(rect=(0, 0.02, 1, 1))
     figure.savefig(picture, dpi=90)
     plt.close(figure)
 
@@ -103,17 +109,28 @@ def table(records, run, commit):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--runs", default=RUNS, help="chan_start's folder in a sign-off run")
-    parser.add_argument("--corner", default="tt_temp_37")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--temp", type=float, default=37.0)
     parser.add_argument("-o", "--output", type=Path, required=True, help="the picture")
     parser.add_argument("--table", type=Path, help="the table of times, by default beside the picture")
     args = parser.parse_args(argv)
 
     records = {}
+    folders = sorted(p for p in Path(args.runs).iterdir() if p.is_dir()) if Path(args.runs).is_dir() else []
     for order in ORDERS:
-        path = Path(args.runs) / f"{args.corner}_order_{order}" / TABLE
-        if not path.is_file():
-            raise TimingError(f"{path}: missing, run `make signoff` first")
-        data = read_wrdata(path)
+        path = None
+        for folder in folders:
+            try:
+                place = corner_of(folder.name, [args.corner])
+            except RunError:
+                continue
+            if place and float(place[1].get("temp", "nan")) == args.temp \
+                    and float(place[1].get("order", "nan")) == float(order):
+                path = folder / TABLE
+        if path is None or not path.is_file():
+            raise TimingError(f"no chan_start record at {args.corner}, {args.temp:g} C, order {order} "
+                              f"in {args.runs}; run `make signoff` first")
+        data = {name.removeprefix("rec_"): values for name, values in read_wrdata(path).items()}
         records[order] = (data, events(data))
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                             text=True, check=True).stdout.strip()
@@ -124,5 +141,5 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         main()
-    except (TimingError, ValueError) as error:
+    except (TimingError, RunError, ValueError) as error:
         sys.exit(f"powerup_timing: {error}")

@@ -103,7 +103,7 @@ On a fresh machine with the tools below, from the repository's root:
 | `make doc-frame` | doc/aout_frame.png, from frontend_tran at tt (runs `make frontend` when its table is missing) |
 | `make doc-curves` | doc/gain_phase.png, doc/noise_density.png and doc/hp_corner.png, after `make signoff` |
 | `make doc-layout` | doc/rf_amp_layout.png, doc/rf_bias_layout.png and doc/rf_seq_layout.png, from `make layout` and the flow's GDS |
-| `make doc-timing` | doc/powerup_timing.png and the SETTLE timing table doc/powerup_timing.rst |
+| `make doc-timing` | after `make signoff`: doc/powerup_timing.png and its table doc/powerup_timing.rst, from chan_start at tt in both supply orders |
 
 The project needs ngspice 45, Magic and KLayout, Yosys with read_slang, Icarus Verilog 12 or
 later, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the IHP SG13G2 kit
