@@ -146,7 +146,8 @@ Every figure below holds over these conditions, which the three sign-off corners
 Rows that depend on temperature are also run at 0, 37 and 50 C at each corner. Mismatch rows use
 16 samples with fixed seeds. The crossings of MOS, passive, supply and temperature corners that
 these leave out (ff with wcs passives, ss with bcs, sf and fs, ff at 3.0 V) were run outside
-sign-off and are listed in Crossings.
+sign-off by ``make crossings`` and are listed in doc/crossings.rst, which names the commit it ran
+on. CI does not run them.
 
 Electrode and input range
 -------------------------
@@ -560,11 +561,11 @@ Thick-oxide MOS
    INN carries only M1's current, IF0, which is 4 to 19 fA. The OTA's input pair has 1600 um2 of
    gate on INN. In the kit's models an sg13_lv device of that area draws 148 to 2937 nA of gate
    current at 1.2 V over the corners, and an sg13_hv device under 0.02 fA at the full supply
-   (gate_leak). Every analog device is therefore sg13_hv, which also gives the 3.3 V headroom
+   (gate_leak, a design bench that CI does not run). Every analog device is therefore sg13_hv, which also gives the 3.3 V headroom
    for a 1.2 V swing below VCM.
 
 cap_cmim for C1, C3 and the load
-   The MIM capacitor is linear and its ratio tracks, so the gain C1/C3 is 45.8 to 45.9 dB over
+   The MIM capacitor is linear and its ratio tracks, so the gain C1/C3 holds to a few hundredths of a decibel over
    every corner. Every capacitor is built from plates of at most 30 um, because the kit's Magic
    generator clamps larger plates without failing.
 
@@ -580,7 +581,7 @@ Threshold-cancelling bias
    on VCM. In weak inversion with a common bulk the threshold and the slope factor drop out, and
    R_M1 = 400 * VT * exp(R*IR/VT) / I1, whatever the MOS corner. With the well on VCM the inner
    diffusions of the series M1 carry no bias and no leakage. The IR copy into R is cascoded and
-   drawn at 2/40 um for a mismatch sigma of 0.4 %.
+   drawn at 2/40 um, for the mismatch sigma that the row ir_copy_mismatch gives.
 
 Fast settle
    M1 is a line of twenty units, whose own time constant is several milliseconds and longest at
@@ -596,7 +597,7 @@ Fast settle
 Voltage plan
    VCM is 2.4 V, so the NMOS input pair and the folded cascode have room, and OUT rests at VCM
    and swings down only. Positive electrode steps move OUT down by 200 times the step. M1 pulls
-   an output 0.3 V above VCM back to within 50 mV in 67 ms (pullback, extracted core, tt), so
+   an output 0.3 V above VCM back to within 50 mV in 67 ms (pullback, extracted core, tt, a design bench last run before the settle path), so
    no signal level is placed there. The
    column sits about 0.2 V above OUT, and AOUT spans 1.2 to 2.6 V.
 
@@ -636,7 +637,7 @@ The model leaves out the electrode's series resistor, the OTA's slew and second 
 charge that the SETTLE switch leaves on release, the bias loop's dynamics, junction and gmin
 leakage in M1, and mismatch. Its multi-second records of the high-pass corner and of the
 overload recovery are in Model records, which compares them with the transistor overload bench
-where both exist. The model's upward recovery from +10 mV is slower than the transistors' (37.4 s
+where both exist and names the commit it ran on. In its last run the model's upward recovery from +10 mV is slower than the transistors' (37.4 s
 against 24.5 s at tt, extrapolated on the transistors). After -10 mV the transistors undershoot
 to 0.32 V below rest and the model to 0.16 V, and the model recovers in 4.5 s against 3.1 s.
 Both differences are described in Design failures, Model.
