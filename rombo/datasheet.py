@@ -195,7 +195,7 @@ def view_label(row, view):
     return BENCH_VIEWS.get(bench, view)
 
 
-def table(title, rows, views):
+def table(title, rows, views, allow_missing=False):
     lines = [f".. list-table:: {title}", "   :header-rows: 1", "",
              "   * - Row", "     - Limit", "     - View", "     - Least", "     - Typical",
              "     - Greatest", "     - Values", "     - Run"]
@@ -219,8 +219,11 @@ def table(title, rows, views):
                       f"     - {number(summary.greatest)}",
                       f"     - {summary.count}",
                       f"     - {summary.run}"]
-        if not shown:
+        if not shown and not allow_missing:
             raise RunError(f"{title}: no run gives figures of row {row['name']}")
+        if not shown:
+            lines += [f"   * - {row['about']} ({row['name']})", f"     - {limit_text(row)}",
+                      "     - no value in this run", "     -", "     -", "     -", "     - 0", "     -"]
     return "\n".join(lines) + "\n"
 
 

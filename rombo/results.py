@@ -133,7 +133,7 @@ def bench_figures(spec, corners, wanted=None):
         folder = Path(spec) / bench
         if not folder.is_dir():
             raise RunError(f"{folder}: the bench did not run")
-        values = {}
+        values, missing = {}, {}
         for run in sorted(p for p in folder.iterdir() if p.is_dir()):
             place = corner_of(run.name, corners)
             if place is None:
@@ -144,15 +144,22 @@ def bench_figures(spec, corners, wanted=None):
                 if not log.is_file():
                     continue
                 printed.update(read_printed(log, {name for name, _, _ in figures}))
+            # a run that failed prints no figure; its cell says so, and its row stands in the report
             for name, _, _ in figures:
-                if name not in printed:
-                    raise RunError(f"{run}: {name} was not printed")
-                values.setdefault((name, place[0]), []).append(printed[name])
+                values.setdefault((name, place[0]), [])
+                if name in printed:
+                    values[(name, place[0])].append(printed[name])
+                else:
+                    missing[(name, place[0])] = missing.get((name, place[0]), 0) + 1
         for name, about, unit in figures:
-            if not any((name, corner) in values for corner in corners):
+            if not any(values.get((name, corner)) for corner in corners):
                 raise RunError(f"{bench}.{name}: no run printed it")
             lines += [f"   * - {about} ({bench}.{name})", f"     - {unit}"]
-            lines += [f"     - {span(values.get((name, corner), []))}" for corner in corners]
+            for corner in corners:
+                cell = span(values.get((name, corner), []))
+                if missing.get((name, corner)):
+                    cell = f"{cell}; no value in {missing[(name, corner)]} failed run".lstrip("; ")
+                lines.append(f"     - {cell}")
             lines += [f"     - {bench}"]
     return "\n".join(lines) + "\n"
 
@@ -164,6 +171,11 @@ def read_report(run):
     try:
         report = json.loads(path.read_text())
         items = {item["name"]: item["status"] for item in report["checks"]["spec"]["items"]}
+        # stretch rows gate nothing and stand among the notes, as "stretch row NAME, missed ..."
+        for note in report["checks"]["spec"].get("notes", []):
+            match = re.match(r"stretch row (\w+), (met|missed)\b", note)
+            if match:
+                items.setdefault(match.group(1), "pass" if match.group(2) == "met" else "fail")
         areas = {name[:-len(".area_um2")]: value for name, value in report.get("figures", {}).items()
                  if name.endswith(".area_um2")}
         return report["verdict"], items, areas
@@ -219,16 +231,13 @@ def readme_block(configs, pending):
     pending_rows = read_pending(pending)
     keys = [key for key, _ in pending_rows]
     parts = [BEGIN, ""]
-    verdicts = []
     for config, run in configs:
         verdict, text = results_table(config, run, keys)
         parts += [f"Rows of {Path(config).stem}, from the run of `signoff run {config}`. Where a corner "
                   "has several cases (temperatures, supply orders, mismatch samples), its least and "
                   "greatest are given with their count.", "", text]
-        verdicts.append((Path(config).stem, verdict))
-    parts += ["| Configuration | Verdict of this run |", "|---|---|"]
-    parts += [f"| {name} | SIGNOFF {verdict} |" for name, verdict in verdicts]
-    parts += [""]
+    # the verdict is left to the text outside the block, because --release and a plain run of the
+    # same circuit give the same figures but not the same verdict
     if pending_rows:
         parts += ["Open items (signoff/pending):", ""]
         parts += [f"- {key}: {reason}" for key, reason in pending_rows]
@@ -244,7 +253,8 @@ def figures_file(configs, spec_front, wanted=None):
         rows = read_rows(config)
         summaries = {name: replace(summary, run=f"signoff run {config}") for name, summary
                      in summarise(read_values(Path(run) / "spec" / "values.csv")).items()}
-        parts.append(table(f"Rows of {Path(config).stem}", rows, [("extracted", summaries)]))
+        # a row whose every run failed has no figure here, and its status stands in README's block
+        parts.append(table(f"Rows of {Path(config).stem}", rows, [("extracted", summaries)], allow_missing=True))
     parts.append(bench_figures(spec_front, CORNERS, wanted))
     return "\n".join(parts)
 

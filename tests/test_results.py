@@ -70,7 +70,7 @@ def test_written_documents_pass_the_check_until_the_run_changes(tmp_path):
     assert "| noise, stretch (noise_stretch) | at most 4 uV, stretch | 4.96 |  |  | extracted core | missed, stretch |" in readme
     assert "| model | missed, pending |" in readme
     assert "Drawn cells, from the run's LVS: core_amp 60500 um2." in readme
-    assert "| front | SIGNOFF OPEN |" in readme and "| core | SIGNOFF PASS |" in readme
+    assert "SIGNOFF" not in readme
     assert main(arguments(folder, "--check"), WANTED) == 0
 
     values = folder / "run/front/spec/values.csv"

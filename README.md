@@ -63,6 +63,65 @@ their rows (power and supply currents at every corner, AOUT's levels, VDDA's rej
 switch hold after SETTLE).
 
 <!-- results: made by `make results` from the sign-off run; edit rombo/results.py, not this block -->
+
+Rows of rombo_front, from the run of `signoff run signoff/rombo_front.toml`. Where a corner has several cases (temperatures, supply orders, mismatch samples), its least and greatest are given with their count.
+
+| Row | Limit | tt | ss_cold | ff_hot | View | Status |
+|---|---|---|---|---|---|---|
+| midband gain, electrode to amplifier output (gain) | 45 to 47 dB | 45.86 | 45.84 | 45.87 | extracted core | met |
+| high-pass corner at every corner and at 0, 37 and 50 C (hp_corner) | 0.1 to 1.0 Hz | 0.2981 to 0.3446 (3) | 0.1629 to 0.1933 (3) | 0.5506 to 0.6122 (3) | extracted core | met |
+| high-pass corner over mismatch samples, every corner, 0 and 50 C (hp_corner_mismatch) | 0.1 to 1.0 Hz | 0.253 to 0.3731 (32) | 0.1344 to 0.2023 (32) | 0.4738 to 2657 (32) | extracted core | missed, pending |
+| low-pass corner (lp_corner) | at least 7500 Hz | 9240 | 8475 | 10260 | extracted core | met |
+| input-referred noise, 1 Hz to 10 kHz, estimate from .noise (noise) | at most 6 uV | 4.582 | 4.298 | 4.638 | extracted core | met |
+| multiplexed output error 1.5 us after each channel switch, 565 kHz clock, adjacent channels at least 1 V apart (settling) | at most 0.5 mV | 0.003915 | 0.01262 | 0.005239 | extracted core | met |
+| every slot of two frames carries its own channel, with the sync pulse in place, at typical (function_tt) | at least 8 | 8 |  |  | extracted core | met |
+| every slot of two frames carries its own channel, with the sync pulse in place (function) | at least 8 | 8 | 8 | 8 | extracted core | met |
+| supply power of both supplies over whole frames, from the transient (power) | at most 1.3 mW | 0.5073 |  |  | extracted core | met |
+| phase margin of the channel amplifier's feedback loop (amp_stability) | at least 60 deg | 91.35 | 91.38 | 91.34 | extracted core | met |
+| phase margin of the gate-bias loop around amplifier A (bias_stability) | at least 60 deg | 70.28 | 78.02 | 63.36 | extracted core | met |
+| phase margin of the unity-gain buffer into 10 pF (buffer_stability) | at least 60 deg | 79.43 | 88.52 | 70.6 | extracted core | met |
+| time from the supply ramp until the M1 gate is within 1 mV of its settled value (bias_startup) | at most 100 ms | 23.23 | 22.98 | 23.19 | extracted core | met |
+| model midband gain against the transistors, same corner (model_gain) | at most 0.3 dB |  |  |  | model | error, pending |
+| self-checking bench of the sequencer against its reference model (logic_bench) | at most 0 | 0 |  |  | logic | met |
+| unknown outputs after reset in Icarus (logic_reset) | at most 0 | 0 |  |  | logic | met |
+| worst setup slack of the routed sequencer, slow and fast corners, 5% derate (logic_setup) | at least 0 ns | 1238 |  |  | logic | met |
+| worst hold slack of the routed sequencer, slow and fast corners, 5% derate (logic_hold) | at least 0 ns | 0.1276 |  |  | logic | met |
+| routing and DRC violations of the routed sequencer (logic_route) | at most 0 | 0 |  |  | logic | met |
+| input-referred noise, stretch (noise_stretch) | at most 4 uV, stretch | 4.582 | 4.298 | 4.638 | extracted core | missed, stretch |
+| high-pass corner within a window of ratio 3 around 0.32 Hz, corners and temperatures (hp_spread_stretch) | 0.183 to 0.548 Hz, stretch | 0.2981 to 0.3446 (3) | 0.1629 to 0.1933 (3) | 0.5506 to 0.6122 (3) | extracted core | missed, stretch |
+| high-pass corner within a window of ratio 3 around 0.32 Hz, mismatch samples (hp_spread_mismatch_stretch) | 0.183 to 0.548 Hz, stretch | 0.253 to 0.3731 (32) | 0.1344 to 0.2023 (32) | 0.4738 to 2657 (32) | extracted core | missed, stretch |
+| largest offset across M1 over 200 ms after the settle switches open, channel started from zero supplies through the electrode, SETTLE high with VDDD before VDDA (order 0) or 10 ms after it (order 1) and falling 19 ms after both are up (chan_start) | at most 1 mV | 0.1078 to 0.1242 (6) | 0.08138 to 0.09342 (6) | 0.1223 to 0.1424 (6) | extracted core | met |
+| magnitude of the electrode's offset from VCM at IN when the settle switches open, in both supply orders of chan_start (chan_start_in_open) | at most 15 uV | 0.3061 to 0.3133 (6) | 0.2666 to 0.277 (6) | 0.3441 to 0.3495 (6) | extracted core | met |
+| largest offset across M1 over 200 ms after the settle switches open, after a +/-10 mV input step and a 20 ms SETTLE pulse 10 ms later, the worse step (overload_settle) | at most 1 mV |  |  |  | extracted core | error, pending |
+| sigma of the IR copy into N over mismatch (ir_copy_mismatch) | at most 1.5 % | 0.4707 | 0.5156 | 0.4647 | extracted core | met |
+| VSS against VCM at 1 kHz referred to the input, VCM stiff and the tissue on VCM (ground_coupling) | at most -40 dB | -47.26 | -48.02 | -46.42 | extracted core | met |
+| midband gain of the model, electrode to amplifier output (model_midband) | 45 to 47 dB |  |  |  | model | error, pending |
+| high-pass corner of the model, from the return after an electrode step (model_hp_corner) | 0.1 to 1.0 Hz |  |  |  | model | error, pending |
+| midband gain with VCM 50 mV low and 50 mV high (vcm_gain) | 45 to 47 dB | 45.86 to 45.86 (2) | 45.83 to 45.84 (2) | 45.87 to 45.87 (2) | extracted core | met |
+| high-pass corner with VCM 50 mV low and 50 mV high (vcm_hp_corner) | 0.1 to 1.0 Hz | 0.3434 to 0.3438 (4) | 0.1607 to 0.1617 (4) | 0.6101 to 0.6127 (4) | extracted core | met |
+| VSS against the reference at 1 kHz referred to the input, VCM through 10 kohm with sixteen channels' wells on it (vcm_source) | at most -40 dB | -46.75 | -47.43 | -46.02 | extracted core | met |
+| largest downward swing at AOUT within 1 % gain error, electrode through the follower and the buffer into 10 pF (input_range) | at least 1.35 V | 1.725 | 1.612 | 1.75 | extracted core | met |
+| cases of 24 (VDDD before VDDA, 0.1 ms and 10 ms after it; analog ramps of 10 us to 100 ms; SETTLE high from VDDD's rise or pulsed after 10 ms low) in which SETP and SETN do not hold both switches closed through the first settle or do not open them within 250 ms after SETTLE falls (powerup_settle) | at most 0 cases | 0 | 3 | 0 | extracted core | missed, pending |
+
+Rows of rombo_front_core, from the run of `signoff run signoff/rombo_front_core.toml`. Where a corner has several cases (temperatures, supply orders, mismatch samples), its least and greatest are given with their count.
+
+| Row | Limit | tt | ss_cold | ff_hot | View | Status |
+|---|---|---|---|---|---|---|
+| midband gain of the extracted channel and bias loop, electrode to amplifier output (core_gain) | 45 to 47 dB | 45.86 | 45.84 | 45.87 | extracted core | met |
+
+Drawn cells, from the run's LVS: rf_amp 60700 um2, rf_bias 42300 um2.
+
+Open items (signoff/pending):
+
+- rombo_front:spec:hp_corner_mismatch: one of 96 samples (ff_hot, 50 C, sample 6) lost its operating point on the merged circuit (2657 Hz); every other sample lies in 0.134 to 0.64 Hz; the samples met 96 of 96 with the tail-line stacks alone, before the power-up flag's repair was merged; cause not yet probed
+- rombo_front:spec:overload_settle: did not finish within the bench's 20 minutes at any corner on the merged circuit; its transient had not been run with the power-up flag's repair and the tail-line stacks together; cause of the slower run not yet probed
+- rombo_front:spec:powerup_settle: 3 of 24 cases at ss_cold (10 us analog ramp, SETTLE high from VDDD's rise, every supply order) let the switches open during the first settle on the merged circuit, 0 at tt; met at every corner before the tail-line stacks were merged: with the stacked VBP diode, LB's 12 nA pull-up from VBP is late on a 10 us ramp; not yet mended
+- rombo_front:spec:model_gain: the model bench's OTA block run fails dynamic and true gmin stepping at ff_hot on the merged circuit (source stepping completes, which the fit refuses); met at tt and ss_cold; met at every corner before the power-up flag's repair and the tail-line stacks were merged
+- rombo_front:spec:model_midband: no value at ff_hot, for the same failed block run; met at tt and ss_cold
+- rombo_front:spec:model_hp_corner: no value at ff_hot, for the same failed block run; met at tt and ss_cold
+- rombo_front:faults:m2_ten_units: its row model_hp_corner has no value at ff_hot without the fault, the only corner where the fault moves the corner out of 0.1 to 1 Hz
+- rombo_front:faults:settle_latch_unset: its row powerup_settle fails without the fault at ss_cold on the merged circuit, so the fault cannot be judged until that row is mended; at tt the fault fails 20 of 24 cases
+
 <!-- end of results -->
 
 The release verdict, `signoff run --release` on both configurations, is given under Sign-off
@@ -79,7 +138,18 @@ doc-frame`).
 
 ## Sign-off
 
-RELEASE_TEXT
+`signoff run --release` was run on both configurations in the working tree on the circuit of
+this commit (the run that made the tables above). Its last lines were:
+
+```
+SIGNOFF FAIL rombo_front (not signed off): 1 passed; failed: spec, faults; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+SIGNOFF PASS rombo_front_core: 6 passed; not applicable: lef, rebuilt, goals
+```
+
+The IP is therefore not signed off. rombo_front fails its release on the rows and faults listed
+under Open items above, each with its reason. The plain `signoff run` of .ci/run ends SIGNOFF
+OPEN on rombo_front, because every failing item stands in signoff/pending, and SIGNOFF PASS on
+rombo_front_core. Only SIGNOFF PASS signs a configuration off.
 
 ## Commands
 
