@@ -676,7 +676,10 @@ sign-off run that README's results name.
        removed alone, 20 of 24 fail; with the old latch restored alone, 0 of 24 fail, because T
        starts at VSS and the new reset guards F, so that half is masked (one run each at tt,
        extracted).
-     - fixed
+     - open: met at every corner before the tail-line stacks were merged; in the release run of
+       the merged circuit 3 of 24 cases fail at ss_cold (10 us ramp, SETTLE high from VDDD's
+       rise), because LB's 12 nA pull-up is a copy of VBP, which the stacked diode sets late on
+       a fast ramp. Listed in signoff/pending with the fault that rests on it.
    * - S2, Q2, Q4
      - The isolbox cost half a microvolt of noise: the tail line (VBN and VBP diodes, XMB8, XMT)
        carried 4.00 of 24.57 uV2 at tt, extracted, through XMI1's gate-to-body capacitance, and
@@ -721,4 +724,6 @@ sign-off run that README's results name.
        refusal of a point that fell back to gmin or source stepping are unchanged.
      - model at every corner in the sign-off run; m2_ten_units (model_hp_corner missed at
        1.239 Hz at ff_hot, ``signoff sim`` on a patched copy)
-     - fixed
+     - open: met at every corner before the power-up flag's repair and the tail-line stacks were
+       merged; on the merged circuit the model's OTA block run fails gmin stepping at ff_hot.
+       Listed in signoff/pending with m2_ten_units.

@@ -497,3 +497,32 @@ Conductance of M1 lost in the tolerances
    operating point fail when INN and OUT were held. The bench now fits M1's law to the whole
    sweep (rombo/drift.py), whose rms error is under 0.1 fA, and scales the corner at rest by
    the fitted conductance.
+
+Release run of the merged circuit
+---------------------------------
+
+The power-up flag's repair and the tail-line stacks were each checked on their own circuit, then
+merged, and the first whole run of the merged circuit (``signoff run --release``) met these. Each
+stands in signoff/pending until it is mended.
+
+First settle lost on a fast ramp at ss_cold
+   powerup_settle fails 3 of 24 cases at ss_cold, the three with a 10 us analog ramp and SETTLE
+   high from VDDD's rise: the switches open during the first settle. LB's pull-up XMP6 is a
+   12 nA copy of VBP, and the stacked VBP diode, with 25 units of gate on VBP, comes up later
+   on a 10 us ramp than the single unit did. Not yet mended; a pull-up that does not wait for
+   VBP is the likely fix, and powerup_settle at ss_cold is the run that shows it.
+
+overload_settle past its time limit
+   overload_settle did not finish within 20 minutes at any corner, and chan_start takes about
+   9 minutes a run at tt against about 4 before. Neither repair alone was run through
+   overload_settle. The cause is not yet probed.
+
+Model's OTA block run at ff_hot
+   The model bench's OTA run fails dynamic and true gmin stepping at ff_hot on the merged
+   circuit, and source stepping, which completes, is refused by the fit. The run met at every
+   corner on each repair alone. Not yet probed.
+
+One mismatch sample off its operating point
+   hp_corner_mismatch gives 2657 Hz in one of 96 samples (ff_hot, 50 C, sample 6), the mark of
+   an operating point that Newton lost, and the rest lie in 0.134 to 0.64 Hz. The same draw met
+   96 of 96 with the tail-line stacks alone. Not yet probed.
