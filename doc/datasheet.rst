@@ -406,8 +406,9 @@ pulsed. Its row counts the cases in which SETP and SETN do not hold both switche
 VDDA's arrival (or the pulse) until SETTLE falls, or do not open them within 250 ms after. chan_start
 runs the whole channel through the electrode with VDDD before VDDA and with VDDD and SETTLE 10 ms
 after it. Other orders, ramps and sequences were not run. In the sign-off run powerup_settle fails three
-cases at ss_cold, each with a 10 us analog ramp and SETTLE high from VDDD's rise, so at present
-the analog supplies must ramp more slowly than 10 us at the slow corner (README, open items).
+cases at ss_cold, each with a 10 us analog ramp and SETTLE high from VDDD's rise. Ramps of 1 ms to
+100 ms passed at every corner, so until that is mended the analog supplies must take at least
+1 ms to ramp (README, open items).
 
 If SETTLE is never pulsed, the input switch stays closed: IN sits at VCM and OUT at its operating
 point, and the channel becomes a band-pass with its low corner near 2.4 kHz instead of the
