@@ -212,7 +212,8 @@ doc/failures.rst with their cause. These change the block interfaces:
 - I1 is drawn from the gate line itself, so rf_bias has a VG port and no I1 port.
 - rf_bias level-shifts SETTLE and drives SETN and SETP into every channel. SETN closes the
   switch across C3 and follows rf_bias's hold timer on release. SETP closes a switch from IN to
-  VCM from power-up until SETTLE first falls, so the electrode starts uncharged.
+  VCM from power-up until SETTLE first falls with VDDD present, so the electrode starts
+  uncharged. Before VDDD arrives rf_bias holds the settle state from VDDA alone.
 - The sequencer keeps channel 1 selected through reset, so the column is never undriven.
 - rf_buf mirrors a local 4 uA diode fed from VBP, and rf_follow's column source mirrors a local
   diode fed from VBN, because large-swing drains on the shared 0.5 uA bias lines kicked them
